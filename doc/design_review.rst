@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the modulator was reviewed twice before any block was designed, each time by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review's findings were folded into the plan. The second review's cases came in after the primitive library was started, and the two that concern single devices were simulated with the kit's models (``sh benches/review/run.sh``, ngspice 45).
+
+A row whose test belongs to a block that is not built yet names that block and says "not run yet".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A floating class-AB control with diode stacks needs two PMOS Vgs plus a sink, about 2.0 V, so it cannot bias at ss_cold with 1.62 V. Its gate-to-gate voltage would range from -0.07 V to +0.84 V over the corners.
+     - high
+     - Quasi-floating-gate output stage. The folded cascode drives the NMOS gate, and the PMOS gate is coupled through a MiM capacitor and held at its DC level by a diode-connected replica through a large xhigh_po resistor.
+     - OTA integrator bench, quiescent current and phase margin at all five corners and the crossings. Not run yet (OTA).
+   * - 2
+     - The first fc table left out the ±15 % res corner of xhigh_po and counted on a temperature coefficient that ngspice drops. At ss, -40 °C with low passives, fc landed 25 to 34 % from eq. (10) and failed the fc_theory row.
+     - high
+     - Table rebuilt both for sign-off and for the kit's declared coefficient, with Vth = 0.22, RC = 55 ns and the loop delay itemised and held to 2.5 ns at ss. The crossing now reads 21 %.
+     - Carrier bench printing r_kohm and c_pf per corner, the crossing run and the temperature-scaled run outside CI. Not run yet (modulator).
+   * - 3
+     - The hysteresis of a cross-coupled comparator follows Id/gm of its input pair, which spreads from 0.7 to 1.75 times tt under a constant-gm bias. At ff_hot Vh reaches 128 to 175 mV, and the halved MiM array then passes the fc row.
+     - high
+     - The Schmitt trigger's reference switches between two taps of a string across VREFP and VREFN, so Vth is a resistor ratio at every corner. Second-review case 1 below changes how a tap reaches the comparator.
+     - Carrier bench printing vth per corner, and the halved MiM fault at both ff corners. Not run yet (Schmitt trigger, modulator).
+   * - 4
+     - A constant-gm bias grows as 1/(µR²), 2 to 3.5 times tt at ff_hot. With the xhigh_po coefficient that ngspice drops, the total current would reach 320 to 410 µA on silicon while sign-off showed 240 µA.
+     - high
+     - Beta multiplier in weak inversion with a res_high_po resistor, whose current goes as T/R with a coefficient that ngspice applies. The tt total is budgeted at 108 µA.
+     - supply_ua of the carrier bench at every corner, and the temperature-scaled run. Not run yet (modulator).
+   * - 5
+     - The planned bench lengths added up to 387 µs of simulated time, about 58 minutes on two cores at 150 extracted instances before DRC, LVS, extraction and faults.
+     - high
+     - Bench lengths cut and set by count. The class-AB fault is held to the current row, and the A0 instance is kept out of the transients.
+     - CI wall time recorded at each landing. The window test is taken up by second-review case 3.
+   * - 6
+     - At VCM = 0.9 V the PMOS input pair conducts only at ff_hot. There the input gm steps up by about 1.8 times, and a Miller loop set for 55° elsewhere falls to about 39°.
+     - medium
+     - A tail-current switch hands the PMOS tail to the NMOS pair, and the phase margin must be 55° or more at every corner with the real integrator load.
+     - OTA integrator bench, GBW and phase margin at all five corners. Not run yet (OTA).
+   * - 7
+     - With VREFP at 1.4 V, the DAC's PMOS switch forward-biases into an n-well on VDDA while VDDA is down or rising. That back-powers VDDA, risks latch-up, and OUT toggles at random with VDDD up.
+     - medium
+     - The VREFP switch gets its own n-well tied to VREFP.
+     - Power-up runs in both supply orders, outside CI. Not run yet (modulator).
+   * - 8
+     - The 65 µm² input pair that the offset row needs loads X with about 0.17 pF, more than the 0.15 pF that Cx was given.
+     - low
+     - Cx is budgeted at 0.25 pF, with β = 0.69 and 0.17 pF at INT.
+     - OTA integrator bench with the real input pair, and the offset Monte Carlo. Not run yet (OTA, modulator).
+   * - 9
+     - A fault entry that lands while its target row is still pending cannot turn a passing item into a failing one, so sign-off fails.
+     - low
+     - Each fault entry lands in the change that first makes its target pass. Its liclayout:fault row stays pending until then.
+     - The faults check of sign-off, as each fault lands. No fault has landed yet.
+   * - 10
+     - The floor of eq. (23) was quoted as about -130 dBc. At the plan's point it is -121 dBc, so a hand check written to the old figure would fail a correct result by a factor of 3.
+     - low
+     - The hand reference is stated with its inputs: K3(0.7) = -0.1907, Re{F(ωc)} = 1.08e-5, \|F(3µ)\| = 5.31, giving -121 dBc.
+     - A unit test of eq. (23) at that point, and hd3_eq23_dbc printed by the tone bench. Not run yet (behavioural model).
+
+Second review
+-------------
+
+All four cases hold for the plan. None of the blocks they concern is built yet, so each case is carried in the pending row of its block with the rule it sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - At ss, -40 °C and 1.62 V, a tap switch must pass the upper threshold of 1.01 V. An NMOS switch (w = 1 µm, l = 0.15 µm) sees Vgs = 0.61 V against a threshold of 0.985 V and shows 666 MΩ. A PMOS with its well on VDDA shows 139 kΩ with a threshold of 1.04 V, and a transmission gate is no better than the PMOS. Into a 20 fF reference input the gate takes 21.6 ns to settle within 1 mV, against 1.95 ns at tt. That is a large part of a carrier half-period, about 36 ns at 14 MHz.
+     - high
+     - Each tap drives its own reference transistor in the comparator, and the DAC state selects one of them with a switch in its drain or tail path. No switch then passes a mid-supply voltage.
+     - ``benches/review/tap_switch.sp`` at ss_cold, tt and ss_hot. The Schmitt trigger's delay bench at ss_cold. Not run yet (Schmitt trigger).
+   * - 2
+     - The OTA's input pairs leave a common-mode range with neither pair working. For 10 µA a side in w = 8 µm, l = 0.5 µm devices with 0.1 V for the tail, the NMOS pair needs at least 0.840 V and the PMOS pair works only below 0.302 V at ss_cold, so nothing works from 0.30 V to 0.84 V. The gap is 0.17 V wide at tt and 0.11 V at ff_cold, and only ff_hot overlaps. The modulator holds its inputs at 0.9 V, so no planned bench sees the gap, yet requirement 3 asks for a rail-to-rail OTA.
+     - medium
+     - An OTA bench that sweeps the input common mode and the output from rail to rail at every corner. The gap is closed at the OTA, for example with a low-threshold PMOS pair added as a primitive variant.
+     - ``benches/review/pair_headroom.sp`` at ss_cold, tt, ff_cold and ff_hot. The common-mode sweep bench of the OTA. Not run yet (OTA).
+   * - 3
+     - With two input periods in the CI tone bench, the harmonics lie two bins apart. The four-term Blackman-Harris window passes a2/(2·a0) = 0.197 (-14.1 dB) at two bins, so HD2 and HD4 leak into the HD3 bin. An HD2 of -45 dBc leaks -59 dBc into HD3, and in antiphase a true HD3 of -53 dBc, which misses its row, reads -59 dBc and passes.
+     - high
+     - The tone bench uses a Hann window, which is zero from two bins away and still rejects the carrier far below the band. The spectrum code gets a test with a known HD2 and no HD3.
+     - The spectrum tests of the behavioural model. Not run yet (behavioural model, tone bench).
+   * - 4
+     - Sign-off does not compare resistor bodies, and a check of the extracted value against the generator's value passes when the layout script asks the generator for the wrong value. With Rin drawn at 90 kΩ against 100 kΩ in the schematic, every row still passes, but full scale shrinks to ±0.45 V and an allowed input of 0.47 V stops the modulator.
+     - medium
+     - Each extracted resistor instance of the modulator is compared with its value in the xschem netlist, and a missing or unmatched instance fails.
+     - The resistor check of the modulator. Not run yet (modulator).

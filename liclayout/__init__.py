@@ -1,0 +1,1 @@
+"""SKY130 layout primitives and an asynchronous sigma-delta modulator built from them."""

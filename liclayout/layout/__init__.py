@@ -1,0 +1,2 @@
+from .mos import draw_mos
+from .tech import RuleError
