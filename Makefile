@@ -23,18 +23,10 @@ test: pytest signoff
 pytest: $(VENV)/installed
 	$(PY) -m pytest -q
 
-# A run passes only when its last line is SIGNOFF PASS or SIGNOFF OPEN.
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		mkdir -p build/logs; \
-		signoff run $$config 2>&1 | tee build/logs/signoff-$$name.txt; \
-		last=$$(tail -n 1 build/logs/signoff-$$name.txt); \
-		case "$$last" in \
-			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-			*) echo "make: $$config did not pass: $$last"; status=1 ;; \
-		esac; \
+		signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

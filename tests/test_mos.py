@@ -20,6 +20,8 @@ def um2(region_):
     ({"w": 0.415}, "below the kit's minimum"),
     ({"w": 0.0}, "below the kit's minimum"),
     ({"l": 0.145}, "below the kit's minimum"),
+    ({"w": 100.005}, "above the 100.0 um"),
+    ({"l": 100.005}, "above the 100.0 um"),
     ({"l": 0.152}, "off the 0.005 um manufacturing grid"),
     ({"w": 1.001}, "off the 0.005 um manufacturing grid"),
     ({"fingers": 0}, "fingers must be 1 or more"),
@@ -37,9 +39,11 @@ def test_bad_parameters_rejected(kwargs, words):
 
 
 @pytest.mark.parametrize("polarity", ["nfet", "pfet"])
-def test_minimum_sizes_draw(polarity):
+def test_limit_sizes_draw(polarity):
     cell = draw_mos(polarity, 0.42, 0.15, 1)
     assert cell.devices[0].params == {"w": 0.42, "l": 0.15, "nf": 1}
+    cell = draw_mos(polarity, 100.0, 100.0, 1)
+    assert cell.devices[0].params == {"w": 100.0, "l": 100.0, "nf": 1}
 
 
 # GEOMETRY
