@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed twice before any block was designed, each time by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review's findings were folded into the plan. The second review's cases came in after the primitive library was started, and the two that concern single devices were simulated with the kit's models (``sh benches/review/run.sh``, ngspice 45).
+The plan of the modulator went through two reviews before any of its circuit blocks was designed, each by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review's findings were folded into the plan. The second review's cases came in after the primitive library was started, and the two that concern single devices were simulated with the kit's models (``sh benches/review/run.sh``, ngspice 45).
 
 A row whose test belongs to a block that is not built yet names that block and says "not run yet".
 
