@@ -1,5 +1,3 @@
-"""One drawn cell: its layout, its ports and its SPICE subcircuit."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 

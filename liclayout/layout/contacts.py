@@ -1,5 +1,3 @@
-"""Rows of cuts (licon, mcon, via) fitted into a span."""
-
 from . import tech
 
 CUTS = {
@@ -14,9 +12,9 @@ def fit(start, stop, layer):
     """Lower edges of as many cuts as fit in [start, stop], centred on the grid."""
     size, space = CUTS[layer]
     length = stop - start
-    count = int((length - size) / (size + space) + 1e-9) + 1
     if length + 1e-9 < size:
         raise ValueError(f"{layer} does not fit in {length:.3f} um")
+    count = int((length - size) / (size + space) + 1e-9) + 1
     used = count * size + (count - 1) * space
     first = start + tech.snap((length - used) / 2)
     return [round(first + index * (size + space), 4) for index in range(count)]

@@ -1,5 +1,3 @@
-"""The primitive cells that the build writes and sign-off checks."""
-
 from .mos import draw_mos
 
 MOS_SIZES = [

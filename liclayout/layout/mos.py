@@ -1,10 +1,3 @@
-"""Multi-finger nfet_01v8 and pfet_01v8 with gate strap, source and drain buses and body tap.
-
-Fingers run vertically. Source stripes drop to a met1 bus below the device, drain
-stripes rise to a met1 bus above the gate strap, the gate strap is li1 with its met1
-pad on the left, and the body tap is a strip under the source bus.
-"""
-
 from dataclasses import dataclass
 
 from . import contacts, tech

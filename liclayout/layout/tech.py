@@ -1,5 +1,3 @@
-"""SKY130 layers and the rule values the generators draw to."""
-
 import klayout.db as db
 
 KIT = "sky130A"
