@@ -3,9 +3,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/asdm.toml
 
-.PHONY: all layout test pytest signoff clean
+# one BLAS thread, because the model's matrices are tiny and CI has two cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
-all: layout
+.PHONY: all layout model test pytest signoff clean
+
+all: layout model
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -15,6 +19,11 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 layout: $(VENV)/installed
 	$(PY) -m liclayout build --out build/primitives
+
+# BEHAVIOURAL MODEL
+model: $(VENV)/installed
+	mkdir -p build/model
+	$(PY) -m liclayout.model.paper > build/model/paper.txt; status=$$?; cat build/model/paper.txt; exit $$status
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

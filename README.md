@@ -4,9 +4,11 @@ liclayout is a Python library of SKY130 layout primitives, drawn with `klayout.d
 
 Each primitive generator writes one GDS and one SPICE file per cell. The kit's KLayout PCells do not load here, so none are used.
 
+The behavioural reference in `liclayout/model` simulates the modulator's loop event by event, with the loop filter advanced exactly between switching instants, and computes spectra from the edge times. `python -m liclayout.model.paper` recomputes the figures of both reference papers and exits non-zero when a check fails. The note Behavioural model, in doc, gives the table and what the model leaves out.
+
 ## Commands
 
-    make         # builds every layout and netlist into build/
+    make         # builds every layout and netlist into build/, and the model table into build/model/paper.txt
     make test    # pytest, then signoff run on every configuration
 
 Both commands set up a virtual environment in `.venv` on first use (numpy, scipy, klayout and pytest from PyPI).
@@ -30,6 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | contents |
 |---|---|
 | liclayout/layout | technology numbers and the primitive generators |
+| liclayout/model | event-exact behavioural model, closed forms of both references, edge-time spectrum |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | benches | ngspice benches that sign-off runs |
 | tests | pytest; tests/cases for inputs we write, tests/fixtures for files from elsewhere, tests/faults for planted faults |
