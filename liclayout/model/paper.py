@@ -227,7 +227,7 @@ def ideal_integrator_rows():
         closed = theory.d3(AMPLITUDE, filter, omega_c, 2 * math.pi * TONE)
         name = f"1/(s tau {'-' if leak < 0 else '+'} {abs(leak):g})"
         rows.append(Row(group, f"signed d3, {name}, eq. (23)", "", closed, result["signed"], ""))
-        rows.append(Row(group, f"|d3|, {name}", "", None, theory.db(result["d3"]), "dB"))
+        rows.append(Row(group, f"d3 magnitude, {name}", "", None, theory.db(result["d3"]), "dB"))
     positive, zero, negative = (signed[leak] for leak in LEAKS)
     predicted = theory.d3(AMPLITUDE, integrator(TAU, LEAKS[0]), omega_c, 2 * math.pi * TONE)
     follows = np.sign(positive) == np.sign(predicted) and np.sign(negative) == -np.sign(predicted)
@@ -239,14 +239,14 @@ def ideal_integrator_rows():
 
     for tone in ROZA_TONES:
         result = tone_run(integrator(TAU, 0.0), AMPLITUDE, tone)
-        rows.append(Row(group, f"|d3|, 1/(s tau), {tone / 1e6:g} MHz", "", None, theory.db(result["d3"]), "dB"))
+        rows.append(Row(group, f"d3 magnitude, 1/(s tau), {tone / 1e6:g} MHz", "", None, theory.db(result["d3"]), "dB"))
 
     for offset in ZERO_OFFSETS:
         filter = Filter([offset * TAU, 1.0], [TAU, 0.0])
         result = tone_run(filter, AMPLITUDE, TONE)
         closed = theory.d3(AMPLITUDE, filter, omega_c, 2 * math.pi * TONE)
         name = f"1/(s tau) {'-' if offset < 0 else '+'} {abs(offset):g}"
-        rows.append(Row(group, f"|d3|, {name}, eq. (23) with a constant Re{{F}}", "", theory.db(closed),
+        rows.append(Row(group, f"d3 magnitude, {name}, eq. (23) with a constant Re{{F}}", "", theory.db(closed),
                         theory.db(result["d3"]), "dB"))
     return rows
 
@@ -268,7 +268,7 @@ def sopa_rows():
 
         amplitude = comparator_fundamental(run, rising, carrier)
         closed = sopa.amplitude_describing(forward, feedback, omega)
-        rows.append(Row(group, "A_LC, 4 VDD |F B| / pi, eqs. (25) and (27)", paper_amplitude, closed, amplitude,
+        rows.append(Row(group, "A_LC, 4 VDD abs(F B) / pi, eqs. (25) and (27)", paper_amplitude, closed, amplitude,
                         "V", percent(amplitude, closed), "%", 5.0))
         printed = sopa.amplitude_printed(forward, feedback, omega)
         rows.append(Row(group, "A_LC, eq. (28) as printed", paper_amplitude, printed, amplitude, "V",
@@ -341,7 +341,7 @@ def hand_reference_rows():
             theory.k3(amplitude) - theory.k_integral(3, amplitude), "", 1e-9),
         Row(group, "Re{F(omega_c)}, 1/(s RC + 2/A0)", "1.08e-5", filter(omega_c).real, None, "",
             filter(omega_c).real - 1.08e-5, "", 0.005e-5),
-        Row(group, "|F(3 mu)|", "5.31", abs(filter(3 * mu)), None, "", abs(filter(3 * mu)) - 5.31, "", 0.005),
+        Row(group, "magnitude of F(3 mu)", "5.31", abs(filter(3 * mu)), None, "", abs(filter(3 * mu)) - 5.31, "", 0.005),
         Row(group, "d3, eq. (23)", "-121 dBc", theory.db(d3), None, "dBc", theory.db(d3) + 121, "dB", 0.5),
     ]
 
