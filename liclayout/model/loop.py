@@ -164,16 +164,12 @@ class Loop:
             raise LoopError("filter and feedback must be Filter objects")
         for name in ("threshold", "delay"):
             value = getattr(self, name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            if not _real(value) or not math.isfinite(value) or value < 0:
                 raise LoopError(f"{name} must be a finite number of zero or more, not {value!r}")
         if not self.filter.proper:
             raise LoopError("the forward filter F is improper")
         if not (self.filter * self.feedback).proper:
             raise LoopError("the feedback path F B is improper")
-
-    def response(self, omega):
-        """The loop filter seen from p, F(j omega) B(j omega)."""
-        return self.filter(omega) * self.feedback(omega)
 
 
 @dataclass
