@@ -64,13 +64,13 @@ class Filter:
         return a, b, c, d
 
 
-def _real(value):
+def real(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
 def _polynomial(coefficients, name):
     values = np.atleast_1d(np.asarray(coefficients, dtype=object))
-    if not all(_real(value) for value in values.ravel()):
+    if not all(real(value) for value in values.ravel()):
         raise LoopError(f"the {name} must be a list of numbers, not {coefficients!r}")
     poly = values.astype(float)
     if poly.ndim != 1 or poly.size == 0:
@@ -117,7 +117,7 @@ class Input:
                 any(not isinstance(tone, (tuple, list)) or len(tone) != 3 for tone in self.tones):
             raise LoopError(f"tones must be a list of (amplitude, frequency, phase), not {self.tones!r}")
         values = [self.dc, self.limit] + [value for tone in self.tones for value in tone]
-        if any(not _real(value) or not math.isfinite(value) for value in values):
+        if any(not real(value) or not math.isfinite(value) for value in values):
             raise LoopError(f"the input must be finite numbers: dc={self.dc!r}, tones={self.tones!r}")
         for tone in self.tones:
             if tone[1] <= 0:
@@ -164,7 +164,7 @@ class Loop:
             raise LoopError("filter and feedback must be Filter objects")
         for name in ("threshold", "delay"):
             value = getattr(self, name)
-            if not _real(value) or not math.isfinite(value) or value < 0:
+            if not real(value) or not math.isfinite(value) or value < 0:
                 raise LoopError(f"{name} must be a finite number of zero or more, not {value!r}")
         if not self.filter.proper:
             raise LoopError("the forward filter F is improper")

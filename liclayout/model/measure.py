@@ -2,18 +2,14 @@ import math
 
 import numpy as np
 
-from .spectrum import spectrum
+from .loop import real
+from .spectrum import check_edges, spectrum
 
 
 def _window(edges, start, stop):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise ValueError("edges must be a 1-D list of finite times")
-    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+    if not (real(start) and real(stop) and math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise ValueError(f"the window must have stop > start, not {start!r} to {stop!r}")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError("edges must be strictly increasing")
-    return edges
+    return check_edges(edges)
 
 
 def rising_edges(edges, initial, start, stop):
@@ -40,7 +36,7 @@ def duty(edges, initial, start, stop):
     if rising.size < 2:
         raise ValueError(f"{rising.size} rising edges in the window, at least 2 are needed")
     first, last = rising[0], rising[-1]
-    edges = np.asarray(edges, dtype=float)
+    edges = check_edges(edges)
     inside = edges[(edges >= first) & (edges <= last)]
     # from a rising edge p alternates +1, -1, ... so sum the high spans
     spans = np.diff(inside)
@@ -52,7 +48,7 @@ def tone(edges, initial, start, stop, frequency, amplitude, orders=(1, 3, 5), wi
     """Complex amplitude of each harmonic order of a tone at frequency, cosine reference at t = 0.
 
     The window must hold a whole number of periods of frequency."""
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (start, stop, frequency)):
+    if not all(real(value) and math.isfinite(value) for value in (start, stop, frequency)):
         raise ValueError(f"the window and tone must be finite numbers, not {start!r}, {stop!r}, {frequency!r}")
     cycles = (stop - start) * frequency
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2:

@@ -1,14 +1,13 @@
 import math
-import numbers
 
 import numpy as np
 from scipy import optimize
 
-from .loop import Filter, lowpass
+from .loop import Filter, lowpass, real
 
 
 def _positive(value, name):
-    if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+    if not real(value) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{name} must be a finite number above zero, not {value!r}")
     return float(value)
 

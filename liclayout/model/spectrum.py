@@ -38,10 +38,15 @@ def _array(values, name):
     return values
 
 
-def _checked(edges, start, stop, frequencies, window, initial):
+def check_edges(edges):
     edges = _array(edges, "edges")
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edges must be strictly increasing")
+    return edges
+
+
+def _checked(edges, start, stop, frequencies, window, initial):
+    edges = check_edges(edges)
 
     start = _number(start, "start")
     stop = _number(stop, "stop")

@@ -1,30 +1,26 @@
 import math
-import numbers
 
 import numpy as np
 from scipy import integrate, optimize
 
+from .loop import real
 from .spectrum import dbfs as db
 
 
-def _real(value):
-    return isinstance(value, numbers.Real) and not isinstance(value, bool)
-
-
 def _amplitude(value):
-    if not _real(value) or not math.isfinite(value) or not 0 < value <= 1:
+    if not real(value) or not math.isfinite(value) or not 0 < value <= 1:
         raise ValueError(f"the amplitude A must be in (0, 1], not {value!r}")
     return float(value)
 
 
 def _level(value, name="u"):
-    if not _real(value) or not math.isfinite(value) or abs(value) >= 1:
+    if not real(value) or not math.isfinite(value) or abs(value) >= 1:
         raise ValueError(f"{name} must lie strictly between -1 and 1, not {value!r}")
     return float(value)
 
 
 def _positive(value, name):
-    if not _real(value) or not math.isfinite(value) or value <= 0:
+    if not real(value) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{name} must be a finite number above zero, not {value!r}")
     return float(value)
 
