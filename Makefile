@@ -7,9 +7,9 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm benches crossings tables symbols model test pytest signoff checks check-passives check-rings clean
 
-all: layout model
+all: layout asdm benches model
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +19,23 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 layout: $(VENV)/installed
 	$(PY) -m liclayout build --out build/primitives
+
+# OTA FROM THE PRIMITIVES (netlisted by xschem from xschem/ota.sch)
+asdm: $(VENV)/installed
+	$(PY) -m liclayout ota --out build/asdm
+
+# OTA TESTBENCH DECKS (netlisted by xschem from xschem/tb/tb_*.sch)
+benches: $(VENV)/installed
+	$(PY) -m liclayout benches --out build/asdm/benches
+
+# OTA AT THE CROSSINGS (outside CI: ota_int and ota_cm on the extracted OTA, not a sign-off)
+CROSSINGS := ss_fast_supply,ff_slow_supply,ss_low_passives_cold,ss_low_passives_hot,ff_high_passives_hot
+crossings: asdm benches
+	signoff sim benches/ota/crossings.toml ota_int ota_cm -j 2 --corner $(CROSSINGS) --out build/crossings
+
+# GM/ID TABLES (committed; they need ngspice and the kit, so only this target remakes them)
+tables: $(VENV)/installed
+	$(PY) -m liclayout.sizing.gmid --out liclayout/sizing/tables
 
 # XSCHEM SYMBOLS (committed, and compared with a fresh build by the tests)
 symbols: $(VENV)/installed
@@ -35,7 +52,7 @@ test: pytest signoff checks
 pytest: $(VENV)/installed
 	$(PY) -m pytest -q
 
-signoff: layout
+signoff: layout asdm benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

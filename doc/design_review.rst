@@ -20,8 +20,8 @@ First review
    * - 1
      - A floating class-AB control with diode stacks needs two PMOS Vgs plus a sink, about 2.0 V, so it cannot bias at ss_cold with 1.62 V. Its gate-to-gate voltage would range from -0.07 V to +0.84 V over the corners.
      - high
-     - Quasi-floating-gate output stage. The folded cascode drives the NMOS gate, and the PMOS gate is coupled through a MiM capacitor and held at its DC level by a diode-connected replica through a large xhigh_po resistor.
-     - OTA integrator bench, quiescent current and phase margin at all five corners and the crossings. Not run yet (OTA).
+     - Quasi-floating-gate output stage. As built, the folded cascode drives the PMOS gate, and the NMOS gate is coupled through a MiM capacitor and held at its DC level by a diode-connected NMOS replica through a large xhigh_po resistor, because a PMOS replica gave 13 to 98 µA over the corners.
+     - ota_int and ota_iq at the five corners in sign-off, and ota_int at the five crossings (make crossings): it biases everywhere, output stage 26.8 to 52.6 µA, quiescent current 69.5 to 134 µA. The OTA note gives the figures.
    * - 2
      - The first fc table left out the ±15 % res corner of xhigh_po and counted on a temperature coefficient that ngspice drops. At ss, -40 °C with low passives, fc landed 25 to 34 % from eq. (10) and failed the fc_theory row.
      - high
@@ -46,7 +46,7 @@ First review
      - At VCM = 0.9 V the PMOS input pair conducts only at ff_hot. There the input gm steps up by about 1.8 times, and a Miller loop set for 55° elsewhere falls to about 39°.
      - medium
      - A tail-current switch hands the PMOS tail to the NMOS pair, and the phase margin must be 55° or more at every corner with the real integrator load.
-     - OTA integrator bench, GBW and phase margin at all five corners. Not run yet (OTA).
+     - ota_int in sign-off: 57.2 to 67.6° at 0.9 V and 72.5 to 85.6° with the NMOS pair off at every corner, but 51.4° with the PMOS pair off at ff_cold, and 50.5 to 54.0° at the crossings with low passives. Open: liclayout:miss:ota_pm_top_ff_cold and liclayout:miss:ota_crossings.
    * - 7
      - With VREFP at 1.4 V, the DAC's PMOS switch forward-biases into an n-well on VDDA while VDDA is down or rising. That back-powers VDDA, risks latch-up, and OUT toggles at random with VDDD up.
      - medium
@@ -55,8 +55,8 @@ First review
    * - 8
      - The 65 µm² input pair that the offset row needs loads X with about 0.17 pF, more than the 0.15 pF that Cx was given.
      - low
-     - Cx is budgeted at 0.25 pF, with β = 0.69 and 0.17 pF at INT.
-     - OTA integrator bench with the real input pair, and the offset Monte Carlo. Not run yet (OTA, modulator).
+     - Cx is budgeted at 0.25 pF, with β = 0.69 and 0.17 pF at INT. The review of the revision raised the budget to 0.3 pF.
+     - ota_int: β = 0.736 to 0.767, so Cx = 0.141 pF at tt by C(1/β - 1) - Cff, with the drawn pairs (the hand analysis gives 0.167 pF). The offset Monte Carlo is not run yet (liclayout:bench:offset_mc).
    * - 9
      - A fault entry that lands while its target row is still pending cannot turn a passing item into a failing one, so sign-off fails.
      - low
@@ -71,7 +71,7 @@ First review
 Second review
 -------------
 
-All four cases hold for the plan. None of the blocks they concern is built yet, so each case is carried in the pending row of its block with the rule it sets.
+All four cases hold for the plan. Each case whose block is not built yet is carried in the pending row of that block with the rule it sets.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ All four cases hold for the plan. None of the blocks they concern is built yet, 
    * - 2
      - The OTA's input pairs leave a common-mode range with neither pair working. For 10 µA a side in w = 8 µm, l = 0.5 µm devices with 0.1 V for the tail, the NMOS pair needs at least 0.840 V and the PMOS pair works only below 0.302 V at ss_cold, so nothing works from 0.30 V to 0.84 V. The gap is 0.17 V wide at tt and 0.11 V at ff_cold, and only ff_hot overlaps. The modulator holds its inputs at 0.9 V, so no planned bench sees the gap, yet requirement 3 asks for a rail-to-rail OTA.
      - medium
-     - An OTA bench that sweeps the input common mode and the output from rail to rail at every corner. The gap is closed at the OTA, for example with a low-threshold PMOS pair added as a primitive variant.
-     - ``benches/review/pair_headroom.sp`` at ss_cold, tt, ff_cold and ff_hot. The common-mode sweep bench of the OTA. Not run yet (OTA).
+     - An OTA bench that sweeps the input common mode and the output from rail to rail at every corner. The gap is closed at the OTA with nfet_01v8_lvt and pfet_01v8_lvt pairs, added as primitive variants.
+     - ``benches/review/pair_headroom.sp`` at ss_cold, tt, ff_cold and ff_hot. ota_cm in sign-off: the range holds 60 dB from 100 mV below VSS to 100 mV above VDDA at tt, ss_cold and ss_hot, and from VSS at ff_cold; at ff_hot the DC gain stays under 60 dB everywhere (liclayout:miss:ota_cm_range_ff_hot). gm ratio 1.38 to 1.85.
    * - 3
      - With two input periods in the CI tone bench, the harmonics lie two bins apart. The four-term Blackman-Harris window passes a2/(2·a0) = 0.197 (-14.1 dB) at two bins, so HD2 and HD4 leak into the HD3 bin. An HD2 of -45 dBc leaks -59 dBc into HD3, and in antiphase a true HD3 of -53 dBc, which misses its row, reads -59 dBc and passes.
      - high
@@ -102,3 +102,53 @@ All four cases hold for the plan. None of the blocks they concern is built yet, 
      - medium
      - Each extracted resistor instance of the modulator is compared with its value in the xschem netlist, and a missing or unmatched instance fails.
      - The resistor check of the modulator. Not run yet (modulator).
+
+Later reviews of the OTA
+------------------------
+
+The rows below are the cases of the later reviews in the design-review record that concern the OTA: the review of the revision (case 2), the review of the feedforward change (case 1) and the OTA probe. The last four rows are the cases of a review of the OTA as built, by a fresh reviewer with no part in its design, who worked cases through the drawn OTA and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 33 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Revision, 2
+     - With a single tail-current switch the rail-to-rail gm is not near constant: below the NMOS floor only the PMOS pair works, and the middle-to-bottom gm ratio is 2.4 to 2.85. The two pairs also load X with 0.26 pF.
+     - medium
+     - A second current switch hands the NMOS tail to the PMOS pair near the bottom rail, and the PMOS pair is widened; Cx budgeted at 0.3 pF. The drawn OTA has both switches (XSW1 with XSN, XSW2 with XSP).
+     - ota_cm gm_ratio 1.38 to 1.85 at the five corners in sign-off, 2.09 at the crossing ff at 1.62 V and 125 °C (liclayout:miss:ota_crossings). ota_int with each pair off.
+   * - Feedforward change, 1
+     - Rz in series with C puts a pole into the feedback factor just above the crossover, and an OTA with 55° falls to 25 to 33°.
+     - high
+     - Cff = 22 fF from D to X in place of Rz.
+     - ota_int with Cff in place: phase margin 57.2 to 67.6° at 0.9 V at every corner. The loop table of the sizing code is not built yet (Schmitt trigger issue).
+   * - OTA probe
+     - With constant bias currents the weak-inversion pair loses the ff_hot GBW (274 against 300 MHz), and the probe's gain margin was 6 to 9 dB.
+     - medium
+     - Bias currents rising as T/300 K in every bench; the bias generator comes with the core.
+     - ota_int: GBW 135 to 198 MHz, missing the 220, 180 and 300 MHz targets (liclayout:miss:ota_gbw). Gain margin 5.1 to 8.9 dB, 5.1 dB at ss_hot under the probe's 6 dB.
+   * - As built, 1
+     - At ff_hot the output pfet's Vsg leaves the folding source and cascode out of saturation: with eight output fingers the DC gain was 51 dB.
+     - high
+     - The sizing code takes the widest output pfet that keeps 40 mV of headroom at ff_hot (two fingers). The DC gain rose to 58.6 dB, still under the 60 dB stretch row.
+     - ota_ac dc_gain_db at ff_hot; liclayout:stretch:ota_dc_gain and liclayout:miss:ota_cm_range_ff_hot stay open.
+   * - As built, 2
+     - The simulated OTA lag is 1.24 to 1.67 ns against 1.2, 1.45 and 0.9 ns in the delay table, so τz = R·Cff set from the table leaves more residual delay than planned.
+     - high
+     - Not fixed in the OTA: τz must be set from the simulated lags when the loop table and the Schmitt trigger are built.
+     - liclayout:review:ota_lag_budget. ota_int lag_ns at every corner.
+   * - As built, 3
+     - The unity-gain bandwidth into 2 pF is 71 to 90 MHz against the 100 MHz stretch row.
+     - low
+     - None: the Miller capacitor is set for the integrator load, and the modulator does not use the 2 pF figure.
+     - ota_ac ugbw_mhz; liclayout:stretch:ota_ugbw stays open.
+   * - As built, 4
+     - A DAC edge of 0.1 ns kicks X by about 130 mV in the reviewer's deck, where the plan counted on about 25 mV, and X takes 5 to 9 ns to settle within 2 mV.
+     - medium
+     - Not fixed in the OTA: the core's DAC must be benched with its drawn edge, and the kick must stay inside the input pairs' linear range.
+     - liclayout:review:dac_edge_kick. ota_int kick_mv 63 to 95 mV and settle_ns 5.2 to 8.9 ns in sign-off, 62 to 99 mV at the crossings.

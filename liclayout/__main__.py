@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from .layout import ota
 from .layout.library import kinds, primitives
-from . import symbols
+from . import benches, symbols
 
 
 def build(out):
@@ -15,6 +16,17 @@ def build(out):
     print(f"wrote {len(names)} cells to {out}")
 
 
+def build_ota(schematic, out):
+    try:
+        built, gds, spice = ota.build(schematic, out)
+    except ota.BuildError as error:
+        print(f"ota: {error}", file=sys.stderr)
+        return 1
+    width, height = built.plan.size()
+    print(f"wrote {gds} and {spice}: {len(built.plan.parts)} primitive instances, {width:.2f} x {height:.2f} um")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m liclayout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -22,12 +34,26 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("build/primitives"))
     command = commands.add_parser("symbols", help="write an xschem symbol for each primitive kind")
     command.add_argument("--out", type=Path, default=Path("xschem"))
+    command = commands.add_parser("benches", help="netlist every xschem/tb/tb_*.sch into an ngspice deck")
+    command.add_argument("--out", type=Path, default=Path("build/asdm/benches"))
+    command = commands.add_parser("ota", help="netlist the OTA schematic and draw it from the primitive cells")
+    command.add_argument("--out", type=Path, default=Path("build/asdm"))
+    command.add_argument("--schematic", type=Path, default=Path("xschem/ota.sch"))
     args = parser.parse_args(argv)
     if args.command == "build":
         build(args.out)
+    elif args.command == "ota":
+        return build_ota(args.schematic, args.out)
     elif args.command == "symbols":
         names = symbols.write(kinds(), args.out)
         print(f"wrote {len(names)} symbols to {args.out}")
+    elif args.command == "benches":
+        try:
+            decks = benches.netlist(args.out)
+        except benches.BenchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {len(decks)} decks to {args.out}")
     return 0
 
 

@@ -231,18 +231,101 @@ def test_spice_follows_unit_counts_in_both_orders():
 # BENCH
 def test_bench_ratios_follow_the_cells():
     deck = (Path(__file__).resolve().parents[1] / "benches/primitives/mirror.sp").read_text()
-    cells = re.findall(r"^X(\w+) (.+) (lic_([np])mirror_01v8_w(\w+?)_l(\w+?)_r(\d+)_o([\d_]+)_dm(\d+))$",
+    cells = re.findall(r"^X(\w+) (.+) (lic_([np])mirror_01v8(_lvt)?_w(\w+?)_l(\w+?)_r(\d+)_o([\d_]+)_dm(\d+))$",
                        deck, re.MULTILINE)
-    assert len(cells) == 6
+    assert len(cells) == 7
+    assert [cell[2] for cell in cells if cell[4]] == ["lic_pmirror_01v8_lvt_w2p0_l0p5_r2_o2_4_dm1"]
     printed = re.findall(r'^echo "(\w+) = ', deck, re.MULTILINE)
     assert len(printed) == len(set(printed))
-    for tag, nodes, name, polarity, w, l, reference, outputs, dummies in cells:
+    for tag, nodes, name, polarity, lvt, w, l, reference, outputs, dummies in cells:
         outputs = tuple(int(units) for units in outputs.split("_"))
         params = (float(w.replace("p", ".")), float(l.replace("p", ".")), int(reference), outputs, int(dummies))
-        assert draw_mirror(f"{polarity}fet", *params).name == name
+        assert draw_mirror(f"{polarity}fet", *params, vt="lvt" if lvt else "std").name == name
         assert len(nodes.split()) == len(outputs) + 3
         for index, units in enumerate(outputs, start=1):
             figure = f"{tag}_o{index}"
             ratio = re.search(rf"^let {figure}_error = 100 \* \({figure} / ([\d.]+) - 1\)$", deck, re.MULTILINE)
             assert float(ratio.group(1)) == pytest.approx(units / int(reference)), figure
             assert f"{figure}_ratio" in printed and f"{figure}_error_pct" in printed
+
+
+# LOW VT
+@pytest.mark.parametrize("kwargs, words", [
+    ({"polarity": "pfet", "l": 0.345}, "l = 0.345 um is below the kit's minimum of 0.35 um"),
+    ({"polarity": "nfet", "l": 0.145}, "l = 0.145 um is below the kit's minimum of 0.15 um"),
+    ({"w": 0.415}, "w = 0.415 um is below the kit's minimum of 0.42 um"),
+    ({"l": 100.005}, "above the 100.0 um"),
+    ({"outputs": (2, 0)}, "output O2 must be 1 or more"),
+    ({"kit": "nokit"}, "unknown kit 'nokit'"),
+    ({"vt": "slvt"}, "vt must be one of std, lvt, not 'slvt'"),
+    ({"vt": None}, "vt must be one of std, lvt, not None"),
+])
+def test_bad_lvt_parameters_rejected(kwargs, words):
+    args = {"polarity": "pfet", "w": 2.0, "l": 0.5, "reference": 2, "outputs": (2, 4), "dummies": 1, "vt": "lvt"}
+    args.update(kwargs)
+    with pytest.raises(RuleError, match=re.escape(words)):
+        draw_mirror(**args)
+
+
+@pytest.mark.parametrize("polarity, l_min", [("nfet", 0.15), ("pfet", 0.35)])
+def test_lvt_limit_sizes_draw(polarity, l_min):
+    cell = draw_mirror(polarity, 0.42, l_min, 1, (1,), 1, vt="lvt")
+    assert cell.devices[0].params == {"w": 0.84, "l": l_min, "nf": 2}
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+@pytest.mark.parametrize("reference, outputs, dummies", [(2, (2, 4), 1), (1, (1, 2, 4), 2)])
+def test_lvtn_encloses_every_gate_and_dummy(polarity, reference, outputs, dummies):
+    cell = draw_mirror(polarity, 2.0, 0.5, reference, outputs, dummies, vt="lvt")
+    diff, tap = region(cell, "diff"), region(cell, "tap")
+    every = (diff & region(cell, "poly")).merged()
+    assert every.count() == 2 * (reference + sum(outputs)) + 2 * dummies
+    lvtn = region(cell, "lvtn").merged()
+    assert lvtn.count() == 1
+    assert (diff - lvtn).is_empty()
+    assert lvtn.enclosing_check(every, tech.to_dbu(tech.RULES["lvtn.4b"])).is_empty()
+    assert lvtn.width_check(tech.to_dbu(tech.RULES["lvtn.1a"])).is_empty()
+    assert (lvtn & tap).is_empty()
+    well = region(cell, "nwell")
+    if polarity == "pfet":
+        assert (lvtn.sized(tech.to_dbu(tech.RULES["lvtn.10"])) - well).is_empty()
+    else:
+        assert well.is_empty()
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+def test_lvt_units_keep_their_symmetry(polarity):
+    cell = draw_mirror(polarity, 2.0, 0.5, 2, (2, 4), 1, vt="lvt")
+    middle = region(cell, "diff").bbox().center().x
+    for name, units in (("R", 2), ("O1", 2), ("O2", 4)):
+        stripes = drain_stripes(cell, name)
+        assert stripes.count() == units, name
+        assert abs(centre_x(stripes) - middle) < tech.to_dbu(tech.GRID), name
+
+
+def test_lvt_spice_and_name():
+    cell = draw_mirror("pfet", 2.0, 0.5, 2, (2, 4), 1, vt="lvt")
+    assert cell.name == "lic_pmirror_01v8_lvt_w2p0_l0p5_r2_o2_4_dm1"
+    assert cell.spice().splitlines() == [
+        f".subckt {cell.name} R O1 O2 S B",
+        "XM1 R R S B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4",
+        "XM2 O1 R S B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4",
+        "XM3 O2 R S B sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8",
+        "XM4 S B S B sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2",
+        ".ends",
+    ]
+
+
+def test_lvt_pins_on_metal_in_top_cell():
+    cell = draw_mirror("pfet", 2.0, 0.5, 2, (2, 4), 1, vt="lvt")
+    assert sorted(labels(cell)) == ["B", "O1", "O2", "R", "S"]
+    for port in cell.ports:
+        x0, y0, x1, y1 = (tech.to_dbu(value) for value in port.box)
+        assert (db.Region(db.Box(x0, y0, x1, y1)) - region(cell, port.layer)).is_empty(), port.name
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+def test_std_mirror_has_no_lvtn(polarity):
+    cell = draw_mirror(polarity, 2.0, 0.5, 2, (2, 4), 1)
+    assert cell.layout.find_layer(*tech.LAYERS["lvtn"]) is None
+    assert "_lvt" not in cell.spice()

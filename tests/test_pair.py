@@ -242,3 +242,91 @@ def test_write_one_gds_and_one_spice(tmp_path):
     layout.read(str(gds))
     assert [layout.cell(index).name for index in layout.each_top_cell()] == [cell.name]
     assert spice.read_text().count(".subckt") == 1
+
+
+# LOW VT
+@pytest.mark.parametrize("kwargs, words", [
+    ({"polarity": "pfet", "l": 0.345}, "l = 0.345 um is below the kit's minimum of 0.35 um"),
+    ({"polarity": "nfet", "l": 0.145}, "l = 0.145 um is below the kit's minimum of 0.15 um"),
+    ({"w": 0.415}, "w = 0.415 um is below the kit's minimum of 0.42 um"),
+    ({"w": 100.005}, "above the 100.0 um"),
+    ({"fingers": 6}, "cannot be drawn common-centroid"),
+    ({"kit": "nokit"}, "unknown kit 'nokit'"),
+    ({"vt": "hvt"}, "vt must be one of std, lvt, not 'hvt'"),
+    ({"vt": 1}, "vt must be one of std, lvt, not 1"),
+])
+def test_bad_lvt_parameters_rejected(kwargs, words):
+    args = {"polarity": "pfet", "w": 4.0, "l": 0.5, "fingers": 8, "dummies": 2, "vt": "lvt"}
+    args.update(kwargs)
+    with pytest.raises(RuleError, match=re.escape(words)):
+        draw_pair(**args)
+
+
+@pytest.mark.parametrize("polarity, l_min", [("nfet", 0.15), ("pfet", 0.35)])
+def test_lvt_limit_sizes_draw(polarity, l_min):
+    cell = draw_pair(polarity, 0.42, l_min, 4, 1, vt="lvt")
+    assert cell.devices[0].params == {"w": 1.68, "l": l_min, "nf": 4}
+
+
+def test_lvt_name_follows_mos():
+    assert draw_pair("nfet", 4.0, 0.5, 8, 2, vt="lvt").name == "lic_npair_01v8_lvt_w4p0_l0p5_nf8_dm2"
+    assert draw_pair("pfet", 4.0, 0.5, 8, 2, vt="lvt").name == "lic_ppair_01v8_lvt_w4p0_l0p5_nf8_dm2"
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+@pytest.mark.parametrize("w, l, fingers, dummies", [(4.0, 0.5, 8, 2), (0.42, 0.35, 4, 1)])
+def test_lvtn_encloses_every_gate_and_dummy(polarity, w, l, fingers, dummies):
+    cell = draw_pair(polarity, w, l, fingers, dummies, vt="lvt")
+    diff, tap = region(cell, "diff"), region(cell, "tap")
+    every = gates(cell, region(cell, "poly"))
+    assert every.count() == 2 * fingers + 4 * dummies
+    lvtn = region(cell, "lvtn").merged()
+    assert lvtn.count() == 2
+    assert (diff - lvtn).is_empty()
+    assert lvtn.enclosing_check(every, tech.to_dbu(tech.RULES["lvtn.4b"])).is_empty()
+    assert lvtn.width_check(tech.to_dbu(tech.RULES["lvtn.1a"])).is_empty()
+    assert lvtn.space_check(tech.to_dbu(tech.RULES["lvtn.2"])).is_empty()
+    assert (lvtn & tap).is_empty()
+    well = region(cell, "nwell")
+    if polarity == "pfet":
+        assert (lvtn.sized(tech.to_dbu(tech.RULES["lvtn.10"])) - well).is_empty()
+    else:
+        assert well.is_empty()
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+def test_lvt_gates_share_the_centroid(polarity):
+    cell = draw_pair(polarity, 4.0, 0.5, 8, 2, vt="lvt")
+    side_a = gates(cell, net(cell, "G1")["poly"])
+    side_b = gates(cell, net(cell, "G2")["poly"])
+    assert side_a.count() == side_b.count() == 8
+    step = tech.to_dbu(tech.GRID)
+    (ax, ay), (bx, by) = centroid(side_a), centroid(side_b)
+    assert abs(ax - bx) < step and abs(ay - by) < step
+
+
+def test_lvt_spice_devices_and_ports():
+    cell = draw_pair("nfet", 4.0, 0.5, 8, 2, vt="lvt")
+    assert cell.spice().splitlines() == [
+        f".subckt {cell.name} D1 D2 G1 G2 S B",
+        "XM1 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8",
+        "XM2 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8",
+        "XM3 S B S B sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8",
+        ".ends",
+    ]
+
+
+def test_lvt_pins_on_metal_in_top_cell():
+    cell = draw_pair("pfet", 4.0, 0.5, 8, 2, vt="lvt")
+    assert sorted(port.name for port in cell.ports) == ["B", "D1", "D2", "G1", "G2", "S"]
+    for port in cell.ports:
+        assert label_point(cell, port.name)[0] == port.layer
+        x0, y0, x1, y1 = (tech.to_dbu(value) for value in port.box)
+        assert (db.Region(db.Box(x0, y0, x1, y1)) - region(cell, port.layer)).is_empty(), port.name
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+def test_std_pair_has_no_lvtn(polarity):
+    cell = draw_pair(polarity, 4.0, 0.5, 8, 2)
+    assert cell.layout.find_layer(*tech.LAYERS["lvtn"]) is None
+    assert "_lvt" not in cell.spice()

@@ -5,7 +5,7 @@ from pathlib import Path
 from liclayout.layout.library import kinds, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
-MOS = [cell.name for polarity in ("nfet", "pfet") for cell in kinds()[polarity]]
+MOS = [cell.name for kind in ("nfet", "pfet", "nfet_lvt", "pfet_lvt") for cell in kinds()[kind]]
 
 
 def test_signoff_lists_every_built_cell():

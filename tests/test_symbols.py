@@ -44,6 +44,16 @@ def test_empty_kind_fails():
 def test_mos_symbol_needs_mos_ports():
     with pytest.raises(ValueError, match="must have ports D G S B"):
         symbols.symbols({"nfet": [fake("lic_a", "G D S B".split())]})
+    with pytest.raises(ValueError, match="must have ports D G S B"):
+        symbols.symbols({"pfet_lvt": [fake("lic_a", "D G B S".split())]})
+
+
+@pytest.mark.parametrize("kind, device", [("nfet_lvt", "nfet_01v8_lvt"), ("pfet_lvt", "pfet_01v8_lvt")])
+def test_lvt_kinds_draw_the_mos_glyph(kind, device):
+    text = symbols.symbols({kind: KINDS[kind]})[f"lic_{kind}"]
+    assert f'kind="{device}"' in text
+    plain = symbols.symbols({kind[:4]: KINDS[kind[:4]]})[f"lic_{kind[:4]}"]
+    assert symbols.pin_places(text) == symbols.pin_places(plain)
 
 
 def test_pins_follow_the_port_order():

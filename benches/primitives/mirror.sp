@@ -68,6 +68,15 @@ V1_pmirror_w0p42 o1_pmirror_w0p42 e1_pmirror_w0p42 0
 E2_pmirror_w0p42 e2_pmirror_w0p42 0 r_pmirror_w0p42 0 1
 V2_pmirror_w0p42 o2_pmirror_w0p42 e2_pmirror_w0p42 0
 
+* PFET LVT 2/0.5, REFERENCE 2, OUTPUTS 2 4
+Vr_pmirror_lvt_w2 r_pmirror_lvt_w2 i_pmirror_lvt_w2 0
+Iref_pmirror_lvt_w2 i_pmirror_lvt_w2 0 {iref}
+Xpmirror_lvt_w2 r_pmirror_lvt_w2 o1_pmirror_lvt_w2 o2_pmirror_lvt_w2 vdd vdd lic_pmirror_01v8_lvt_w2p0_l0p5_r2_o2_4_dm1
+E1_pmirror_lvt_w2 e1_pmirror_lvt_w2 0 r_pmirror_lvt_w2 0 1
+V1_pmirror_lvt_w2 o1_pmirror_lvt_w2 e1_pmirror_lvt_w2 0
+E2_pmirror_lvt_w2 e2_pmirror_lvt_w2 0 r_pmirror_lvt_w2 0 1
+V2_pmirror_lvt_w2 o2_pmirror_lvt_w2 e2_pmirror_lvt_w2 0
+
 .control
 set num_threads=1
 op
@@ -135,5 +144,13 @@ let pmirror_w0p42_o2 = i(v2_pmirror_w0p42) / i(vr_pmirror_w0p42)
 let pmirror_w0p42_o2_error = 100 * (pmirror_w0p42_o2 / 1 - 1)
 echo "pmirror_w0p42_o2_ratio = $&pmirror_w0p42_o2"
 echo "pmirror_w0p42_o2_error_pct = $&pmirror_w0p42_o2_error"
+let pmirror_lvt_w2_o1 = i(v1_pmirror_lvt_w2) / i(vr_pmirror_lvt_w2)
+let pmirror_lvt_w2_o1_error = 100 * (pmirror_lvt_w2_o1 / 1 - 1)
+echo "pmirror_lvt_w2_o1_ratio = $&pmirror_lvt_w2_o1"
+echo "pmirror_lvt_w2_o1_error_pct = $&pmirror_lvt_w2_o1_error"
+let pmirror_lvt_w2_o2 = i(v2_pmirror_lvt_w2) / i(vr_pmirror_lvt_w2)
+let pmirror_lvt_w2_o2_error = 100 * (pmirror_lvt_w2_o2 / 2 - 1)
+echo "pmirror_lvt_w2_o2_ratio = $&pmirror_lvt_w2_o2"
+echo "pmirror_lvt_w2_o2_error_pct = $&pmirror_lvt_w2_o2_error"
 .endc
 .end

@@ -57,6 +57,22 @@ V1_ppair_w0p42 d1_ppair_w0p42 0 0
 V2_ppair_w0p42 d2_ppair_w0p42 0 0
 It_ppair_w0p42 vdd s_ppair_w0p42 {itail}
 
+* NFET LVT 4/0.5, 8 FINGERS A SIDE
+Xnpair_lvt_w4 d1_npair_lvt_w4 d2_npair_lvt_w4 g1_npair_lvt_w4 g2_npair_lvt_w4 s_npair_lvt_w4 0 lic_npair_01v8_lvt_w4p0_l0p5_nf8_dm2
+E1_npair_lvt_w4 g1_npair_lvt_w4 cmn id 0 0.5
+E2_npair_lvt_w4 g2_npair_lvt_w4 cmn id 0 -0.5
+V1_npair_lvt_w4 vdd d1_npair_lvt_w4 0
+V2_npair_lvt_w4 vdd d2_npair_lvt_w4 0
+It_npair_lvt_w4 s_npair_lvt_w4 0 {itail}
+
+* PFET LVT 4/0.5, 8 FINGERS A SIDE
+Xppair_lvt_w4 d1_ppair_lvt_w4 d2_ppair_lvt_w4 g1_ppair_lvt_w4 g2_ppair_lvt_w4 s_ppair_lvt_w4 vdd lic_ppair_01v8_lvt_w4p0_l0p5_nf8_dm2
+E1_ppair_lvt_w4 g1_ppair_lvt_w4 cmp id 0 0.5
+E2_ppair_lvt_w4 g2_ppair_lvt_w4 cmp id 0 -0.5
+V1_ppair_lvt_w4 d1_ppair_lvt_w4 0 0
+V2_ppair_lvt_w4 d2_ppair_lvt_w4 0 0
+It_ppair_lvt_w4 vdd s_ppair_lvt_w4 {itail}
+
 .control
 set num_threads=1
 dc vid -10m 10m 0.1m
@@ -78,5 +94,11 @@ echo "ppair_w4_offset_uv = $&ppair_w4_uv"
 meas dc ppair_w0p42_vos find v(id) when i(v1_ppair_w0p42)=i(v2_ppair_w0p42)
 let ppair_w0p42_uv = ppair_w0p42_vos * 1e6
 echo "ppair_w0p42_offset_uv = $&ppair_w0p42_uv"
+meas dc npair_lvt_w4_vos find v(id) when i(v1_npair_lvt_w4)=i(v2_npair_lvt_w4)
+let npair_lvt_w4_uv = npair_lvt_w4_vos * 1e6
+echo "npair_lvt_w4_offset_uv = $&npair_lvt_w4_uv"
+meas dc ppair_lvt_w4_vos find v(id) when i(v1_ppair_lvt_w4)=i(v2_ppair_lvt_w4)
+let ppair_lvt_w4_uv = ppair_lvt_w4_vos * 1e6
+echo "ppair_lvt_w4_offset_uv = $&ppair_lvt_w4_uv"
 .endc
 .end

@@ -29,6 +29,23 @@ MIRROR_SIZES = [
     (0.42, 0.15, 1, (1, 1), 1),
 ]
 
+# LOW-VT SIZES for the OTA and the comparators
+LVT_MOS_SIZES = {
+    # w per finger, l, fingers
+    "nfet": [(1.0, 0.15, 2), (2.0, 0.5, 4)],
+    "pfet": [(1.0, 0.35, 2), (2.0, 0.5, 4)],
+}
+
+LVT_PAIR_SIZES = [
+    # w per finger, l, fingers a side, dummies at each end
+    (4.0, 0.5, 8, 2),        # OTA input pair, W/L = 64 a side
+]
+
+LVT_MIRROR_SIZES = {
+    # w per finger, l, reference units, output units, dummies at each end
+    "pfet": [(2.0, 0.5, 2, (2, 4), 1)],
+}
+
 MIM_SIZES = [
     # unit w, unit l, rows, columns
     (7.75, 7.75, 2, 2),      # integrator C, 0.5 pF
@@ -78,6 +95,14 @@ def kinds():
     for ring in ("ptap", "nwell"):
         cells[f"nfet_{ring}_ring"] = [draw_ringed_nfet(ring, *size) for size in RINGED_SIZES]
     cells["dnwell_nfet"] = [draw_dnwell_nfet(*size) for size in DNWELL_SIZES]
+    for polarity in ("nfet", "pfet"):
+        cells[f"{polarity}_lvt"] = [draw_mos(polarity, *size, vt="lvt") for size in LVT_MOS_SIZES[polarity]]
+    for polarity in ("nfet", "pfet"):
+        cells[f"{polarity[0]}pair_lvt"] = [draw_pair(polarity, *size, vt="lvt") for size in LVT_PAIR_SIZES]
+    for polarity, sizes in LVT_MIRROR_SIZES.items():
+        for size in sizes:
+            mirror = draw_mirror(polarity, *size, vt="lvt")
+            cells.setdefault(f"{polarity[0]}mirror_lvt_{len(size[3])}out", []).append(mirror)
     return cells
 
 

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from . import tech
 from .cell import Canvas, Device
-from .mos import size_text
-from .strip import BUS, check_device, draw_strip
+from .mos import flavour, size_text
+from .strip import BUS, check_bins, check_device, draw_strip
 from .tech import RULES, RuleError
 
 STRAP = BUS                              # met2 from the gate bus down to the R bus
@@ -19,24 +19,27 @@ class MirrorParams:
     outputs: tuple            # units of each output
     dummies: int              # dummy gates at each end
     kit: str = tech.KIT
+    vt: str = "std"
 
     def validate(self):
-        check_device(self.polarity, self.w, self.l, self.kit)
+        check_device(self.polarity, self.w, self.l, self.kit, self.vt)
         tech.check_count("reference", self.reference, 1)
         if not isinstance(self.outputs, (tuple, list)) or not self.outputs:
             raise RuleError(f"outputs must be a tuple of unit counts, one for each output, not {self.outputs!r}")
         for index, units in enumerate(self.outputs, start=1):
             tech.check_count(f"output O{index}", units, 1)
         tech.check_count("dummies", self.dummies, 1)
+        units = (self.reference, *self.outputs, self.dummies)
+        check_bins(self.polarity, self.w, self.l, self.vt, [2 * count for count in units])
 
     @property
     def model(self):
-        return tech.KIT_DEVICES[self.polarity]
+        return tech.device_model(self.polarity, self.vt)
 
     @property
     def name(self):
         outputs = "_".join(str(units) for units in self.outputs)
-        return (f"lic_{self.polarity[0]}mirror_01v8_w{size_text(self.w)}_l{size_text(self.l)}"
+        return (f"lic_{self.polarity[0]}mirror_{flavour(self.vt)}_w{size_text(self.w)}_l{size_text(self.l)}"
                 f"_r{self.reference}_o{outputs}_dm{self.dummies}")
 
     @property
@@ -69,8 +72,8 @@ def unit_order(counts):
     return outward[::-1] + middle + outward
 
 
-def draw_mirror(polarity, w, l, reference, outputs, dummies, kit=tech.KIT):
-    params = MirrorParams(polarity, w, l, reference, outputs, dummies, kit)
+def draw_mirror(polarity, w, l, reference, outputs, dummies, kit=tech.KIT, vt="std"):
+    params = MirrorParams(polarity, w, l, reference, outputs, dummies, kit, vt)
     params.validate()
     canvas = Canvas(params.name)
     ports = params.ports
@@ -81,7 +84,7 @@ def draw_mirror(polarity, w, l, reference, outputs, dummies, kit=tech.KIT):
     # one unit = two fingers that share a drain, source on both sides
     placed = [("R", net) for net in unit_order(counts)]
     strip = draw_strip(canvas, polarity, w, l, placed, dummies, "S",
-                       top=["R"], bottom=["R", "S"] + ports[1:-2])
+                       top=["R"], bottom=["R", "S"] + ports[1:-2], vt=vt)
 
     # DIODE CONNECTION
     # The R bus is the one nearest the strip, so the strap at the left end

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from . import tech
 from .cell import Canvas, Device
-from .mos import M1_STRIPE, size_text
-from .strip import VIA, Flipped, check_device, draw_strip, via
+from .mos import M1_STRIPE, flavour, size_text
+from .strip import VIA, Flipped, check_bins, check_device, draw_strip, via
 from .tech import RuleError
 
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
@@ -25,23 +25,25 @@ class PairParams:
     fingers: int              # per side
     dummies: int              # dummy gates at each end of each row
     kit: str = tech.KIT
+    vt: str = "std"
 
     def validate(self):
-        check_device(self.polarity, self.w, self.l, self.kit)
+        check_device(self.polarity, self.w, self.l, self.kit, self.vt)
         tech.check_count("fingers", self.fingers, 1)
         tech.check_count("dummies", self.dummies, 1)
         if self.fingers % 4:
             raise RuleError(
                 f"fingers = {self.fingers} per side cannot be drawn common-centroid: each side is built "
                 f"from two-finger units, half of them in each of two rows, so fingers must be a multiple of 4")
+        check_bins(self.polarity, self.w, self.l, self.vt, (self.fingers, 4 * self.dummies))
 
     @property
     def model(self):
-        return tech.KIT_DEVICES[self.polarity]
+        return tech.device_model(self.polarity, self.vt)
 
     @property
     def name(self):
-        return (f"lic_{self.polarity[0]}pair_01v8_w{size_text(self.w)}_l{size_text(self.l)}"
+        return (f"lic_{self.polarity[0]}pair_{flavour(self.vt)}_w{size_text(self.w)}_l{size_text(self.l)}"
                 f"_nf{self.fingers}_dm{self.dummies}")
 
 
@@ -54,8 +56,8 @@ def unit_rows(fingers):
     return upper, lower
 
 
-def draw_pair(polarity, w, l, fingers, dummies, kit=tech.KIT):
-    params = PairParams(polarity, w, l, fingers, dummies, kit)
+def draw_pair(polarity, w, l, fingers, dummies, kit=tech.KIT, vt="std"):
+    params = PairParams(polarity, w, l, fingers, dummies, kit, vt)
     params.validate()
     canvas = Canvas(params.name)
     nets = {"A": ("G1", "D1"), "B": ("G2", "D2")}
@@ -69,10 +71,10 @@ def draw_pair(polarity, w, l, fingers, dummies, kit=tech.KIT):
     # row this gives a pair of 0.42 um fingers up to 1 mV of systematic
     # offset after extraction.
     upper = draw_strip(canvas, polarity, w, l, [nets[side] for side in upper_units], dummies, "S",
-                       top=["G1", "G2"], bottom=["D1", "S", "D2"])
+                       top=["G1", "G2"], bottom=["D1", "S", "D2"], vt=vt)
     flipped = Flipped(canvas, round(upper.tap[1] + upper.tap[3], 4))
     lower = draw_strip(flipped, polarity, w, l, [nets[side] for side in lower_units],
-                       dummies, "S", top=["G2", "G1"], bottom=["D2", "S", "D1"], tap=False)
+                       dummies, "S", top=["G2", "G1"], bottom=["D2", "S", "D1"], tap=False, vt=vt)
 
     # JUMPERS
     # Each net joins its two buses with a met1 jumper beside the strips. D1

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import contacts, tech
-from .mos import GATE_LICON_GAP, LICON, M1_STRIPE, MCON, SD, MosParams
+from .mos import GATE_LICON_GAP, LICON, M1_STRIPE, MCON, SD, MosParams, check_model_bin, lvtn_over, well_around
 from .tech import RULES
 
 # FIXED GEOMETRY (um)
@@ -45,8 +45,14 @@ class Flipped:
         return (x0, y0, x1, y1)
 
 
-def check_device(polarity, w, l, kit):
-    MosParams(polarity, w, l, 1, kit).validate()
+def check_device(polarity, w, l, kit, vt="std"):
+    MosParams(polarity, w, l, 1, kit, vt).validate_sizes()
+
+
+def check_bins(polarity, w, l, vt, counts):
+    """Each device of a strip by its finger count, against the model bins that ngspice refuses."""
+    for count in counts:
+        check_model_bin(tech.device_model(polarity, vt), l, round(w * count, 4), count)
 
 
 def ceil_grid(value):
@@ -59,7 +65,7 @@ def via(canvas, centre_x, bus):
     return canvas.rect("via", x0, y0, x0 + VIA, y0 + VIA)
 
 
-def draw_strip(canvas, polarity, w, l, units, dummies, source, top, bottom, tap=True):
+def draw_strip(canvas, polarity, w, l, units, dummies, source, top, bottom, tap=True, vt="std"):
     """One diffusion strip of two-finger units between dummy gates.
 
     units holds (gate net, drain net) for each unit, left to right. The two
@@ -186,8 +192,12 @@ def draw_strip(canvas, polarity, w, l, units, dummies, source, top, bottom, tap=
     canvas.rect(diff_implant, -enclose, -enclose, right + enclose, w + enclose)
     if tap:
         canvas.rect(tap_implant, tap_x0 - enclose, tap_y0 - enclose, tap_x1 + enclose, tap_y1 + enclose)
+    lvtn = lvtn_over(canvas, right, w) if vt == "lvt" else None
     if polarity == "pfet":
         well = max(RULES["difftap.8"], RULES["difftap.10"])
-        canvas.rect("nwell", tap_x0 - well, tap_y0 - well, tap_x1 + well, w + well)
+        well_box = (tap_x0 - well, tap_y0 - well, tap_x1 + well, w + well)
+        if lvtn:
+            well_box = well_around(well_box, lvtn)
+        canvas.rect("nwell", *well_box)
 
     return Strip(top_buses, bottom_buses, tap_box, body, right)

@@ -17,6 +17,7 @@ LAYERS = {
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "lvtn": (125, 44),
     "li": (67, 20),
     "li_label": (67, 5),
     "li_pin": (67, 16),
@@ -95,6 +96,15 @@ RULES = {
     "nsd.1": 0.38,
     "nsd.2": 0.38,
     "nsd.5a": 0.125,      # implant enclosure of diff or tap
+    "lvtn.1a": 0.38,
+    "lvtn.2": 0.38,
+    "lvtn.3a": 0.18,      # to a gate outside lvtn
+    "lvtn.3b": 0.235,     # to pfet source or drain, along the channel
+    "lvtn.4b": 0.18,      # enclosure of the gate
+    "lvtn.9": 0.38,       # to hvtp
+    "lvtn.10": 0.38,      # nwell enclosure of lvtn
+    "lvtn.13": 0.265,     # area, um2
+    "poly.1b": 0.35,      # gate length of a pfet in lvtn
 }
 
 # DEVICE LIMITS from the kit's models
@@ -108,6 +118,21 @@ KIT_DEVICES = {
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
 
+# LOW-VT DEVICES
+# Limits are the outer edges of the model bins, per finger, and the bins
+# tile them without a gap at every corner. Outside them ngspice finds no
+# model for the device.
+LVT_DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+}
+LVT_LIMITS = {
+    # w min, w max, l min, l max
+    "nfet": (0.42, 100.0, 0.15, 100.0),
+    "pfet": (0.42, 100.0, RULES["poly.1b"], 100.0),
+}
+VTS = ("std", "lvt")
+
 
 class RuleError(ValueError):
     """A parameter that the kit's rules or models do not allow."""
@@ -116,6 +141,15 @@ class RuleError(ValueError):
 def check_kit(kit):
     if kit != KIT:
         raise RuleError(f"unknown kit '{kit}': the generators draw only {KIT}")
+
+
+def check_vt(vt):
+    if not isinstance(vt, str) or vt not in VTS:
+        raise RuleError(f"vt must be one of {', '.join(VTS)}, not {vt!r}")
+
+
+def device_model(polarity, vt="std"):
+    return (LVT_DEVICES if vt == "lvt" else KIT_DEVICES)[polarity]
 
 
 def check_count(name, value, low):

@@ -92,6 +92,36 @@ For the nfet of one 1 µm finger at tt, Magic extracts 82.9 Ω in the source and
 
 against 0.947 from the bench. The estimate counts 5.6 % of loss where the bench shows 5.3 %, so a doubled resistance or a missing contact row would stand out.
 
+## Low-threshold variants
+
+Every MOS generator, the pair and the mirror take `vt="lvt"` and then draw `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`: the same geometry under an lvtn layer (125/44) that encloses every gate by 0.18 µm (lvtn.4b), with the n-well of a pfet grown to enclose the lvtn by 0.38 µm (lvtn.10). The cell names carry `01v8_lvt` in place of `01v8`. The pfet_01v8_lvt takes l ≥ 0.35 µm (poly.1b), which is also where its model starts.
+
+The lvt cells in sign-off, with their areas and bench figures from `signoff run signoff/primitives.toml` on the tree of the commit that adds them (build/signoff/primitives/spec/values.csv):
+
+| cell | area (µm²) | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| lic_nfet_01v8_lvt_w1p0_l0p15_nf2 | 5.70 | drive ratio | 0.945 | 0.935 | 0.953 |
+| lic_nfet_01v8_lvt_w2p0_l0p5_nf4 | 16.5 | drive ratio | 0.941 | 0.932 | 0.952 |
+| lic_pfet_01v8_lvt_w1p0_l0p35_nf2 | 8.26 | drive ratio | 0.951 | 0.944 | 0.952 |
+| lic_pfet_01v8_lvt_w2p0_l0p5_nf4 | 18.5 | drive ratio | 0.933 | 0.930 | 0.935 |
+| lic_npair_01v8_lvt_w4p0_l0p5_nf8_dm2 | 195 | offset (µV) | -0.14 | -0.14 | -0.14 |
+| lic_ppair_01v8_lvt_w4p0_l0p5_nf8_dm2 | 195 | offset (µV) | 0.16 | 0.17 | 0.16 |
+| lic_pmirror_01v8_lvt_w2p0_l0p5_r2_o2_4_dm1 | 97.1 | ratio error O1, O2 (%) | -0.008, 0.096 | -0.010, 0.116 | -0.007, 0.080 |
+
+The same run passed drc, lvs and pex on all 39 cells of the library.
+
+## Model bins that ngspice refuses
+
+Sign-off runs ngspice with `ng_nomodcheck`, so a device whose model bin carries a parameter that BSIM4 rejects (a negative Pclm, or no bin at all for its size) simulates without a word. `python -m liclayout.checks.bins` runs every kit device that the generators draw over a grid of lengths, finger widths and finger counts (up to 8 µm, 8 µm and 16 fingers, with the points on each side of every bin edge), at the five locked corners with ngbehavior=hsa and without `ng_nomodcheck`, and writes the failing cells into `liclayout/layout/bad_bins.csv`, a generated file stamped with its generator. The MOS, pair and mirror generators read that table and refuse a device inside one of its cells, with the corners and the message.
+
+What the committed table holds:
+
+- pfet_01v8 with l from 5.56 µm up and fingers of 1 to 1.035 µm (ss) or 0.51 to 0.545 µm (ff), and from 7.985 µm up with fingers near 7 µm (ff): Pclm is not positive.
+- pfet_01v8_lvt with l from 0.895 µm up and fingers of 0.545 µm, at the ff corners: Pclm is not positive.
+- Any of the four devices with 5 fingers of 0.42 µm or 10 fingers of 0.42 µm: ngspice finds no model bin at all.
+
+The table is made with ngbehavior=hsa, as sign-off and every bench here run; `--ngbehavior none` scans without it into a table of its own, which is not committed. A rescan of pfet_01v8_lvt alone (`--device sky130_fd_pr__pfet_01v8_lvt`) took 135 s on one core at the five corners and wrote the same 18 rows as the committed table.
+
 ## Differential pairs
 
 `draw_pair(polarity, w, l, fingers, dummies)` draws a common-centroid pair of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`. Each side is built from two-finger units, in which both gates share one drain stripe and have the common source on the outside. Half of each side's units sit in each of two rows, and the rows share one body tap between them.
