@@ -9,7 +9,7 @@ from liclayout.sizing import gmid, ota
 
 ROOT = Path(__file__).resolve().parents[1]
 SIMULATED = json.loads((ROOT / "tests/cases/ota_tt_simulated.json").read_text())
-COMPARED = ["dc_gain_db", "gbw_mhz", "pm_deg", "cx_pf", "iq_ua"]
+COMPARED = ["dc_gain_db", "gbw_mhz", "pm_deg", "cx_pf", "iq_ua", "iq_out_ua"]
 
 
 def linear(name, value):
@@ -63,7 +63,7 @@ def test_output_pfet_keeps_the_folding_branch_in_saturation_at_ff_hot():
 @pytest.mark.parametrize("name", [
     pytest.param("dc_gain_db", marks=pytest.mark.xfail(
         strict=True, reason="listed miss liclayout:miss:ota_hand_gain: hand 79.6 dB against 73.3 dB at tt")),
-    "gbw_mhz", "pm_deg", "cx_pf", "iq_ua",
+    "gbw_mhz", "pm_deg", "cx_pf", "iq_ua", "iq_out_ua",
 ])
 def test_hand_analysis_is_within_a_factor_of_two_of_the_bench(name):
     hand = ota.predict(ota.Sizes(), gmid.corners()["tt"])

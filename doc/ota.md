@@ -68,7 +68,7 @@ A test holds `derive()` equal to the drawn sizes and every derived cell equal to
 
 ### Hand against simulation at tt
 
-`tests/test_sizing_ota.py` compares the hand figures with the extracted OTA from the sign-off run (the case file `tests/cases/ota_tt_simulated.json`) and fails on a factor of 2 either way.
+`tests/test_sizing_ota.py` compares the hand figures with the extracted OTA from the sign-off run (the case file `tests/cases/ota_tt_simulated.json`) and fails on a factor of 2 either way. The output stage current is there too, because sign-off takes that figure as printed by our own command bench.
 
 | figure | hand | extracted | ratio |
 |---|---|---|---|
@@ -77,6 +77,7 @@ A test holds `derive()` equal to the drawn sizes and every derived cell equal to
 | phase margin at 0.9 V | 67.4° | 63.5° (ota_int) | 1.06 |
 | Cx | 0.167 pF | 0.141 pF, C(1/β - 1) - Cff with β = 0.754 | 1.18 |
 | quiescent current | 95.0 µA | 95.9 µA (ota_int) | 0.99 |
+| output stage current | 35.0 µA | 37.4 µA (ota_iq, our own command bench) | 0.94 |
 
 The DC gain fails the test, and the case stays in as the listed miss liclayout:miss:ota_hand_gain. An operating point of the sign-off deck ota_ac at tt shows why: the tables give gds at |vds| = VDD/2 only, while the folding sinks XNM sit at vds = 0.18 V (64 mV above vdsat) with gm/gds = 22 against 174 in the table, and the folding sources at 0.25 V with 76 against 441.
 
