@@ -230,7 +230,7 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     with pytest.raises(ScanError, match="PDK_ROOT"):
         bins.kit_library()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ScanError, match="no kit FET models"):
+    with pytest.raises(ScanError, match="no continuous kit models"):
         bins.kit_library()
 
 

@@ -1,17 +1,16 @@
 import argparse
 import csv
 import io
-import os
 import re
 import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liclayout.layout import mos, tech
+from liclayout.sizing import gmid
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ROOT / "signoff" / "asdm.limits.toml"
@@ -39,16 +38,6 @@ class ScanError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typical"
-    cap: str = "typical"
-
-
-@dataclass(frozen=True)
 class Bin:
     model: str
     l_min: float
@@ -69,60 +58,38 @@ class Point:
 
 
 # KIT AND CORNERS
+# The model lines and the corners are those of the gm/Id sweeps, which follow the sign-off decks.
+Corner = gmid.Corner
+
+
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ScanError("PDK_ROOT is not set")
-    combined = Path(root) / tech.KIT / "libs.tech" / "combined"
-    if not (combined / "continuous" / "models_fet.spice").is_file():
-        raise ScanError(f"no kit FET models under {combined}")
-    return combined
+    try:
+        return gmid.kit_models()
+    except gmid.SimulationError as error:
+        raise ScanError(str(error)) from error
 
 
 def read_corners(path=CORNERS):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ScanError(f"cannot read the corners: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ScanError(f"{path}: {error}") from error
-    rows = data.get("corner")
-    if not isinstance(rows, list) or not rows:
-        raise ScanError(f"{path}: no [[corner]] entries")
-    corners = []
-    for row in rows:
-        try:
-            corner = Corner(str(row["name"]), row["process"], float(row["vdd"]), float(row["temp"]),
-                            row.get("res", "typical"), row.get("cap", "typical"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ScanError(f"{path}: corner {row.get('name', '?')!r} lacks or garbles {error}") from error
-        if corner.process not in PROCESSES or corner.res not in SPREADS or corner.cap not in SPREADS:
+        found = list(gmid.corners(Path(path)).values())
+    except gmid.TableError as error:
+        raise ScanError(str(error)) from error
+    for corner in found:
+        if (corner.process not in PROCESSES or (corner.res or "typical") not in SPREADS
+                or (corner.cap or "typical") not in SPREADS):
             raise ScanError(f"{path}: corner {corner.name} has an unknown process, res or cap")
-        corners.append(corner)
-    return corners
+    return found
 
 
 def header(corner, combined):
-    """The model lines of a sign-off deck at one corner."""
-    res = "nom" if corner.res == "typical" else corner.res
-    cap = "nom" if corner.cap == "typical" else corner.cap
-    rescap = f"res_{corner.res}__cap_{corner.cap}"
-    files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in files:
-        path = combined / name
-        if not path.is_file():
-            raise ScanError(f"no kit file {path}")
-        lines.append(f".include {path}")
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    return lines
+    """The model lines of a sign-off deck at one corner, each included file checked."""
+    lines = gmid.header(corner, combined)
+    for line in lines:
+        if line.startswith(".include "):
+            path = Path(line.split(None, 1)[1])
+            if not path.is_file():
+                raise ScanError(f"no kit file {path}")
+    return lines + [f".param vdd={corner.vdd:g}"]
 
 
 # MODEL BINS

@@ -178,6 +178,8 @@ Each attempt changed one cell in a copy of the tree, rebuilt and extracted the O
 
 The nulling resistor shows why the phase margin cannot be bought with Rz here: above the zero the Miller path is resistive and the loop gain flattens at about gm_in·Rz·β, 0.7 at tt with the drawn 1.5 µm. A longer Rz lifts that plateau towards 1 and the gain margin falls; a shorter one loses the zero's phase. The drawn length keeps a gain margin of 5.1 dB or more at every corner.
 
+The phase margin with the PMOS tail handed off falls for two reasons, seen in an operating point of the sign-off deck ota_int at ff_cold with the input at 0.9 V and at 1.73 V: the input gm rises from 197 to 218 µS, and the NMOS pair then draws 6.9 µA a side in place of 3.7 µA from the folding sources, which leaves the PMOS cascodes 8.3 µA in place of 11.5 µA and cuts their gm from 149 to 116 µS, so the folding pole comes down. More folding current would hold it, at the cost of supply current, which is already over its share.
+
 ## Misses and weaknesses
 
 Each is a row in `signoff/pending`:
@@ -208,4 +210,4 @@ Sign-off extracts the OTA with parasitic capacitance only (`parasitics = "c"`): 
 
 ## Runs behind the figures
 
-The extracted figures come from `signoff run signoff/asdm.toml` on the tree of the commit that adds this note (build/signoff/asdm/spec/values.csv; the same run is part of `bash .ci/run`). The crossings come from `make crossings` on the same tree. The attempts ran on copies of that tree with the one cell changed. The operating point behind the hand-gain miss is an `op` of the sign-off deck ota_ac at tt with `show m : id vds vdsat gm gds`.
+The extracted figures come from `signoff run signoff/asdm.toml` on the tree of the commit that adds this note (build/signoff/asdm/spec/values.csv; the same run is part of `bash .ci/run`). The crossings come from `make crossings` on the same tree. The attempts ran on copies of that tree with the one cell changed. The operating points behind the hand-gain miss and the handed-off phase margin are `op` runs of the sign-off decks ota_ac at tt and ota_int at ff_cold with `show m : id vds vdsat gm gds`.
