@@ -56,15 +56,10 @@ def test_output_pfet_keeps_the_folding_branch_in_saturation_at_ff_hot():
 
 
 # HAND AGAINST SIMULATION AT TT
-# The hand gain takes every gds from the tables at |vds| = VDD/2. In the extracted OTA at tt the
-# folding sinks sit at vds = 0.18 V, 64 mV above vdsat, with gm/gds = 22 against 174 in the table,
-# and the folding sources at 0.25 V with 76 against 441 (ngspice op of the sign-off deck ota_ac at tt).
-# The hand gain is therefore 79.6 dB against 73.3 dB, a factor of 2.08, and the case is a listed miss.
-@pytest.mark.parametrize("name", [
-    pytest.param("dc_gain_db", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss liclayout:miss:ota_hand_gain: hand 79.6 dB against 73.3 dB at tt")),
-    "gbw_mhz", "pm_deg", "cx_pf", "iq_ua", "iq_out_ua",
-])
+# The hand gain reads the folding sources and sinks at |vds| = 0.2 V. In the extracted OTA at tt
+# they sit at 0.25 and 0.18 V (ngspice op of the sign-off deck ota_ac at tt); with every gds read at
+# VDD/2 the hand gain was 79.6 dB against 73.3 dB, a factor of 2.08.
+@pytest.mark.parametrize("name", COMPARED)
 def test_hand_analysis_is_within_a_factor_of_two_of_the_bench(name):
     hand = ota.predict(ota.Sizes(), gmid.corners()["tt"])
     assert name not in within_two(hand, SIMULATED)
@@ -95,6 +90,19 @@ def test_a_missing_figure_fails():
 
 
 # PREDICTIONS
+@pytest.mark.parametrize("corner", ota.CORNERS)
+def test_folding_devices_near_the_saturation_edge_have_the_larger_gds(corner):
+    # the gain reads gds of the folding sources and sinks at the tables' low |vds|, which is the
+    # larger one; a swap of the two columns would raise the hand gain
+    found = gmid.corners()[corner]
+    sizes = ota.Sizes()
+    top = sizes.top_units * ota.bias(found)
+    for device, current, width in (("pfet_01v8", top, 4.0 * sizes.top_units),
+                                   ("nfet_01v8", top, 3.0 * sizes.mirror_fingers)):
+        point = ota.point(device, found, 1.0, current, width)
+        assert point.gds_over_id_low > 1.05 * point.gds_over_id
+
+
 def test_quiescent_current_is_the_sum_of_the_branches():
     tt = gmid.corners()["tt"]
     sizes = ota.Sizes()

@@ -26,6 +26,7 @@ STEP = 0.01               # V
 FLOOR = 1e-12             # A/um, rows below are dropped
 PROBE = 1e6               # Hz, gate capacitance check
 CAP_TOLERANCE = 0.03      # model cgg plus overlaps against the AC gate current
+VDS_LOW = 0.2             # V, |vds| of the second set of devices, near the edge of saturation
 TIMEOUT = 600             # s, one deck
 
 DEVICES = {
@@ -45,6 +46,7 @@ COLUMNS = (
     "cgg_per_w",    # F/um, intrinsic plus overlaps
     "vth",          # V, magnitude, the model's at the bias point
     "ft",           # Hz
+    "gds_over_id_low",  # 1/V, at |vds| = VDS_LOW and the same |vgs|
 )
 
 # ngspice with the kit's own settings, as the sign-off decks run it
@@ -75,6 +77,7 @@ class Row:
     cgg_per_w: float
     vth: float
     ft: float
+    gds_over_id_low: float
 
 
 @dataclass(frozen=True)
@@ -176,32 +179,43 @@ def deck(device, corner, models):
 
     # BIAS
     # An nfet has its source and bulk at ground, a pfet at vdd, and the gate source sets |vgs| for both.
+    # A second set of the same devices has its drain VDS_LOW from the source, where folding
+    # sources and sinks sit, and gives gds there.
+    count = len(lengths)
     lines.append(f"Vdd vdd 0 {vdd:g}")
     lines.append(f"Vds d 0 {vdd / 2:g}")
     if polarity == "n":
         lines.append("Vgs g 0 dc 0 ac 1")
+        lines.append(f"Vdl dl 0 {VDS_LOW:g}")
         rail = "0"
     else:
         lines.append("Vgs vdd g dc 0 ac 1")
+        lines.append(f"Vdl dl 0 {vdd - VDS_LOW:g}")
         rail = "vdd"
     for index, l in enumerate(lengths, 1):
         lines.append(f"X{index} d g {rail} {rail} {model} w={WIDTH:g} l={l:g} nf=1")
+    for index, l in enumerate(lengths, 1):
+        lines.append(f"X{count + index} dl g {rail} {rail} {model} w={WIDTH:g} l={l:g} nf=1")
 
     # SWEEP
     names = []
     control = [".control", "set num_threads=1", "save all"]
-    for index in range(1, len(lengths) + 1):
+    for index in range(1, 2 * count + 1):
         path = instance(model, index)
         for item in ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "vth"):
             control.append(f"save {path}[{item}]")
     control.append(f"dc Vgs 0 {vdd:g} {STEP:g}")
-    for index in range(1, len(lengths) + 1):
+    for index in range(1, count + 1):
         path = instance(model, index)
         for item in ("id", "gm", "gds", "vth"):
             control.append(f"let {item}{index} = {path}[{item}]")
             names.append(f"{item}{index}")
         control.append(f"let cgg{index} = {path}[cgg] + {path}[cgso] + {path}[cgdo] + {path}[cgbo]")
         names.append(f"cgg{index}")
+        low = instance(model, count + index)
+        for item in ("id", "gds"):
+            control.append(f"let {item}l{index} = {low}[{item}]")
+            names.append(f"{item}l{index}")
     control += ["set wr_singlescale", "set wr_vecnames", f"wrdata sweep.dat {' '.join(names)}"]
 
     # GATE CAPACITANCE CHECK
@@ -216,7 +230,7 @@ def deck(device, corner, models):
         "op",
     ]
     total = " + ".join(f"{instance(model, index)}[{item}]"
-                       for index in range(1, len(lengths) + 1) for item in ("cgg", "cgso", "cgdo", "cgbo"))
+                       for index in range(1, 2 * count + 1) for item in ("cgg", "cgso", "cgdo", "cgbo"))
     control += [
         f"let op_cgg = {total}",
         'echo "op_cgg = $&op_cgg"',
@@ -278,7 +292,7 @@ def read_sweep(path, count, vdd):
     lines = path.read_text().split("\n")
     names = lines[0].split()
     wanted = ["v-sweep"] + [f"{item}{index}" for index in range(1, count + 1)
-                            for item in ("id", "gm", "gds", "vth", "cgg")]
+                            for item in ("id", "gm", "gds", "vth", "cgg", "idl", "gdsl")]
     if sorted(names) != sorted(wanted):
         raise SimulationError(f"{path}: columns {names}, expected {wanted}")
     table = []
@@ -313,11 +327,14 @@ def rows_of(sweep, lengths):
             gm = abs(float(sweep[f"gm{index}"][point]))
             gds = abs(float(sweep[f"gds{index}"][point]))
             cgg = float(sweep[f"cgg{index}"][point])
-            if gm <= 0 or gds <= 0 or cgg <= 0:
-                raise SimulationError(f"l = {l:g}: gm {gm:g}, gds {gds:g}, cgg {cgg:g} at |vgs| = {vgs:g}")
+            current_low = abs(float(sweep[f"idl{index}"][point]))
+            gds_low = abs(float(sweep[f"gdsl{index}"][point]))
+            if gm <= 0 or gds <= 0 or cgg <= 0 or current_low <= 0 or gds_low <= 0:
+                raise SimulationError(f"l = {l:g}: gm {gm:g}, gds {gds:g}, cgg {cgg:g}, id {current_low:g} and "
+                                      f"gds {gds_low:g} at |vds| = {VDS_LOW:g} V, at |vgs| = {vgs:g}")
             rows.append(Row(l, round(abs(float(vgs)), 6), id_per_w, gm / current[point], gds / current[point],
                             gm / gds, cgg / WIDTH, abs(float(sweep[f"vth{index}"][point])),
-                            gm / (2 * math.pi * cgg)))
+                            gm / (2 * math.pi * cgg), gds_low / current_low))
     return rows
 
 
@@ -329,7 +346,8 @@ def table_path(device, corner, directory=TABLES):
 def format_table(device, corner, rows):
     model = DEVICES[device][0]
     lines = [f"# generated by {COMMAND} from {model} at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), "
-             f"w = {WIDTH:g} um, |vds| = {corner.vdd / 2:g} V, vsb = 0, do not edit",
+             f"w = {WIDTH:g} um, |vds| = {corner.vdd / 2:g} V (gds_over_id_low at {VDS_LOW:g} V), vsb = 0, "
+             f"do not edit",
              ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([f"{row.l:g}", f"{row.vgs:.2f}"] +
@@ -403,6 +421,7 @@ class Point:
     cgg_per_w: float
     ft: float
     vth: float
+    gds_over_id_low: float
 
 
 def curve(device, corner, l, directory=TABLES):
@@ -418,7 +437,8 @@ def curve(device, corner, l, directory=TABLES):
 def interpolate(rows, key, value):
     axis = np.array([getattr(row, key) for row in rows])
     fields = {name: np.interp(value, axis, [getattr(row, name) for row in rows])
-              for name in ("gm_over_id", "vgs", "id_per_w", "gds_over_id", "cgg_per_w", "ft", "vth")}
+              for name in ("gm_over_id", "vgs", "id_per_w", "gds_over_id", "cgg_per_w", "ft", "vth",
+                           "gds_over_id_low")}
     fields[key] = value
     return Point(**{name: float(number) for name, number in fields.items()})
 

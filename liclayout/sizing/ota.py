@@ -94,7 +94,7 @@ def _point(device, corner, l, id_per_w):
     id_per_w = max(id_per_w, rows[0].id_per_w)
     axis = np.log([row.id_per_w for row in rows])
     values = {name: float(np.interp(math.log(id_per_w), axis, [getattr(row, name) for row in rows]))
-              for name in ("gm_over_id", "vgs", "gds_over_id", "cgg_per_w", "ft", "vth")}
+              for name in ("gm_over_id", "vgs", "gds_over_id", "cgg_per_w", "ft", "vth", "gds_over_id_low")}
     return gmid.Point(id_per_w=id_per_w, **values)
 
 
@@ -127,8 +127,11 @@ def predict(sizes, corner):
     sink_n = point("nfet_01v8", corner, 1.0, bottom, 3.0 * sizes.mirror_fingers)
     gds = lambda p, current: p.gds_over_id * current
     gm = lambda p, current: p.gm_over_id * current
-    upper = gds(cas_p, cascode) * (gds(source_p, top) + gds(pair_n, side)) / gm(cas_p, cascode)
-    lower = gds(cas_n, cascode) * (gds(sink_n, bottom) + gds(pair_p, side)) / gm(cas_n, cascode)
+    # The folding sources and sinks sit near the edge of saturation (0.25 and 0.18 V at tt in the
+    # extracted OTA), so their gds is read at the tables' low |vds|.
+    gds_low = lambda p, current: p.gds_over_id_low * current
+    upper = gds(cas_p, cascode) * (gds_low(source_p, top) + gds(pair_n, side)) / gm(cas_p, cascode)
+    lower = gds(cas_n, cascode) * (gds_low(sink_n, bottom) + gds(pair_p, side)) / gm(cas_n, cascode)
     r_first = 1 / (upper + lower)
 
     # OUTPUT STAGE

@@ -17,7 +17,7 @@ The behavioural reference in `liclayout/model` simulates the modulator's loop ev
     make asdm      # the OTA's layout and its netlist from xschem/ota.sch, into build/asdm
     make benches   # the OTA's testbench decks from xschem/tb, into build/asdm/benches
     make crossings # the OTA's benches at the five crossings, outside CI (signoff sim, not a sign-off)
-    make tables    # regenerates the committed gm/Id tables in liclayout/sizing/tables (ngspice, a few minutes)
+    make tables    # regenerates the committed gm/Id tables in liclayout/sizing/tables (ngspice, about 10 s)
     make symbols   # rewrites the xschem symbols of the primitives in xschem/
 
 `python -m liclayout.sizing.ota` prints the OTA's sizes and its hand predictions per corner, and `python -m liclayout.checks.bins` regenerates the table of kit model bins that ngspice refuses, which the MOS generators read.

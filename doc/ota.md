@@ -64,7 +64,7 @@ A test holds `derive()` equal to the drawn sizes and every derived cell equal to
 
 ### gm/Id tables
 
-`make tables` (`python -m liclayout.sizing.gmid`) sweeps nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt with ngspice at the five locked corners (w = 5 µm, |vds| = VDD/2, vsb = 0, l = 0.15, 0.5, 1 and 2 µm, 0.35 µm for the shortest lvt pfet) and writes the 20 files in `liclayout/sizing/tables`. They are generated files, each stamped with its generator; the sweep checks the tabled gate capacitance against the AC gate current at 1 MHz within 3 %.
+`make tables` (`python -m liclayout.sizing.gmid`) sweeps nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt with ngspice at the five locked corners (w = 5 µm, |vds| = VDD/2, vsb = 0, l = 0.15, 0.5, 1 and 2 µm, 0.35 µm for the shortest lvt pfet) and writes the 20 files in `liclayout/sizing/tables`. A second set of the same devices at |vds| = 0.2 V gives one more column, gds_over_id_low, for devices near the edge of saturation; at the same gate voltage it is larger than the gds/Id at VDD/2 in every row of the 20 tables but three (pfet_01v8 at ff_cold, at most 0.3 % under). They are generated files, each stamped with its generator; the sweep checks the tabled gate capacitance against the AC gate current at 1 MHz within 3 %.
 
 ### Hand against simulation at tt
 
@@ -72,14 +72,14 @@ A test holds `derive()` equal to the drawn sizes and every derived cell equal to
 
 | figure | hand | extracted | ratio |
 |---|---|---|---|
-| DC gain | 79.6 dB | 73.3 dB (ota_ac) | 2.08 |
+| DC gain | 69.1 dB | 73.3 dB (ota_ac) | 0.62 |
 | GBW into the integrator | 172.6 MHz | 160.1 MHz (ota_int) | 1.08 |
 | phase margin at 0.9 V | 67.4° | 63.5° (ota_int) | 1.06 |
 | Cx | 0.167 pF | 0.141 pF, C(1/β - 1) - Cff with β = 0.754 | 1.18 |
 | quiescent current | 95.0 µA | 95.9 µA (ota_int) | 0.99 |
 | output stage current | 35.0 µA | 37.4 µA (ota_iq, our own command bench) | 0.94 |
 
-The DC gain fails the test, and the case stays in as the listed miss liclayout:miss:ota_hand_gain. An operating point of the sign-off deck ota_ac at tt shows why: the tables give gds at |vds| = VDD/2 only, while the folding sinks XNM sit at vds = 0.18 V (64 mV above vdsat) with gm/gds = 22 against 174 in the table, and the folding sources at 0.25 V with 76 against 441.
+The first version of the hand analysis read every gds at |vds| = VDD/2 and gave 79.6 dB at tt, a factor of 2.08 over the extracted gain, so the test failed. An operating point of the sign-off deck ota_ac at tt showed why: the folding sinks XNM sit at vds = 0.18 V (64 mV above vdsat) with gm/gds = 22 against 174 in the table, and the folding sources at 0.25 V with 76 against 441. The analysis now reads those two at the tables' 0.2 V column. It then errs the other way at ss_hot (63.8 against 73.5 dB), where the sinks sit at 0.29 V and the sources at 0.30 V (operating point of the sign-off deck ota_ac at ss_hot), and lands within 1.1 dB at ss_cold, ff_cold and ff_hot.
 
 ## Predicted and extracted figures per corner
 
@@ -87,7 +87,7 @@ Hand figures from `python -m liclayout.sizing.ota`; extracted figures from `sign
 
 | figure | source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | hand | 79.6 | 82.1 | 80.3 | 77.9 | 75.5 |
+| DC gain (dB) | hand | 69.1 | 75.2 | 63.8 | 70.4 | 58.3 |
 | | ota_ac | 73.3 | 75.0 | 73.5 | 69.3 | 58.6 |
 | GBW into the integrator (MHz) | hand | 172.6 | 158.0 | 181.8 | 158.3 | 167.0 |
 | | ota_int | 160.1 | 135.0 | 197.8 | 136.2 | 170.2 |
@@ -190,7 +190,6 @@ Each is a row in `signoff/pending`:
 - liclayout:miss:ota_pm_top_ff_cold: 51.4° with the PMOS tail handed to the NMOS pair at ff_cold.
 - liclayout:miss:ota_gbw: the GBW targets of the delay budget are missed at every corner but ss_hot; the lag is 1.24 to 1.67 ns against 1.2, 1.45 and 0.9 ns. The loop table of the Schmitt trigger issue must take the simulated lags (liclayout:review:ota_lag_budget).
 - liclayout:miss:ota_current_tt: 95.9 µA at tt against 70 µA.
-- liclayout:miss:ota_hand_gain: the hand DC gain is 2.08 times the extracted one.
 - liclayout:miss:ota_crossings: the crossing figures in bold above.
 - liclayout:miss:ota_fn2_trunk: a layout test holds the folding node FN2 to a trunk under 20 µm, and the drawn trunk is 24.3 µm.
 - liclayout:review:dac_edge_kick: the 0.1 ns DAC edge kicks X by 62 to 99 mV.
@@ -210,4 +209,4 @@ Sign-off extracts the OTA with parasitic capacitance only (`parasitics = "c"`): 
 
 ## Runs behind the figures
 
-The extracted figures come from `signoff run signoff/asdm.toml` on the tree of the commit that adds this note (build/signoff/asdm/spec/values.csv; the same run is part of `bash .ci/run`). The crossings come from `make crossings` on the same tree. The attempts ran on copies of that tree with the one cell changed. The operating points behind the hand-gain miss and the handed-off phase margin are `op` runs of the sign-off decks ota_ac at tt and ota_int at ff_cold with `show m : id vds vdsat gm gds`.
+The extracted figures come from `signoff run signoff/asdm.toml` on the tree of the commit that adds this note (build/signoff/asdm/spec/values.csv; the same run is part of `bash .ci/run`). The crossings come from `make crossings` on the same tree. The attempts ran on copies of that tree with the one cell changed. The operating points behind the hand gain and the handed-off phase margin are `op` runs of the sign-off decks ota_ac at tt and ss_hot and ota_int at ff_cold with `show m : id vds vdsat gm gds`.
