@@ -209,4 +209,4 @@ Sign-off extracts the OTA with parasitic capacitance only (`parasitics = "c"`): 
 
 ## Runs behind the figures
 
-The extracted figures come from `signoff run signoff/asdm.toml` on the tree of the commit that adds this note (build/signoff/asdm/spec/values.csv; the same run is part of `bash .ci/run`). The crossings come from `make crossings` on the same tree. The attempts ran on copies of that tree with the one cell changed. The operating points behind the hand gain and the handed-off phase margin are `op` runs of the sign-off decks ota_ac at tt and ss_hot and ota_int at ff_cold with `show m : id vds vdsat gm gds`.
+The extracted figures come from `signoff run signoff/asdm.toml` as `bash .ci/run` ran it on a clean clone of commit b256cdc with 2 cores and an empty HOME (build/signoff/asdm/spec/values.csv); the same command on the work tree of commit 817aae6 wrote the same file. Sign-off ended SIGNOFF OPEN: drc, lvs and pex passed on the ota cell, and every failing row is on the pending list. The whole CI run took 8 min 40 s, of which `make test` took 521 s. The crossings come from `make crossings` on the work tree that became commit 817aae6, whose OTA, benches and crossings configuration are those of b256cdc. The attempts ran on copies of that tree with the one cell changed. The operating points behind the hand gain and the handed-off phase margin are `op` runs of the sign-off decks ota_ac at tt and ss_hot and ota_int at ff_cold with `show m : id vds vdsat gm gds`.

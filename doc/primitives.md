@@ -96,7 +96,7 @@ against 0.947 from the bench. The estimate counts 5.6 % of loss where the bench 
 
 Every MOS generator, the pair and the mirror take `vt="lvt"` and then draw `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`: the same geometry under an lvtn layer (125/44) that encloses every gate by 0.18 µm (lvtn.4b), with the n-well of a pfet grown to enclose the lvtn by 0.38 µm (lvtn.10). The cell names carry `01v8_lvt` in place of `01v8`. The pfet_01v8_lvt takes l ≥ 0.35 µm (poly.1b), which is also where its model starts.
 
-The lvt cells in sign-off, with their areas and bench figures from `signoff run signoff/primitives.toml` on the tree of the commit that adds them (build/signoff/primitives/spec/values.csv):
+The lvt cells in sign-off, with their areas and bench figures from `signoff run signoff/primitives.toml` as `bash .ci/run` ran it on a clean clone of commit b256cdc with 2 cores (build/signoff/primitives/spec/values.csv):
 
 | cell | area (µm²) | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The lvt cells in sign-off, with their areas and bench figures from `signoff run 
 | lic_ppair_01v8_lvt_w4p0_l0p5_nf8_dm2 | 195 | offset (µV) | 0.16 | 0.17 | 0.16 |
 | lic_pmirror_01v8_lvt_w2p0_l0p5_r2_o2_4_dm1 | 97.1 | ratio error O1, O2 (%) | -0.008, 0.096 | -0.010, 0.116 | -0.007, 0.080 |
 
-The same run passed drc, lvs and pex on all 39 cells of the library.
+The same run passed drc, lvs and pex on all 39 cells of the library, held all 43 bench rows, and ended SIGNOFF PASS.
 
 ## Model bins that ngspice refuses
 
