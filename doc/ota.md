@@ -174,11 +174,13 @@ Each attempt changed one cell in a copy of the tree, rebuilt and extracted the O
 | XRZ l = 1.75 µm | phase margin | 59.3 to 68.8° at 0.9 V at every corner and 55.6 and 55.8° at the low-passive crossings, but 53.8° with the PMOS pair off at ff_cold and a gain margin of 3.7 dB at ss_hot |
 | XRZ l = 2.0 µm | phase margin | 46.2° and 2.4 dB of gain margin at ss_hot |
 | XRZ l = 2.5 and 4 µm | phase margin | unstable at ss_hot (-0.4° and below) |
+| XBP 9 units a side in place of 8 (5 µA more) | phase margin, PMOS pair off | 54.1° at ff_cold and 53.4° at the low-passive crossings; the DC gain at 0.9 V falls by 1.6 to 2.0 dB, out_low reads 240 mV at ff_hot against 200, and the input range ends 450 mV above VSS at ff_cold |
+| XBP 10 units a side (10 µA more) | phase margin, PMOS pair off | 55.5° or more at every corner and crossing, but the DC gain at 0.9 V falls by 3.3 to 4.1 dB, out_low reads 290 mV at ff_hot, and the input range ends 500 mV above VSS at ff_cold |
 | XNCB l = 3 µm (NC up by about 0.1 V, more vds for the folding sinks) | DC gain | 60.1 dB at 0.9 V at ff_hot, but the gm ratio reads 2.58 there and the input range ends 50 mV above VSS at ss_hot |
 
 The nulling resistor shows why the phase margin cannot be bought with Rz here: above the zero the Miller path is resistive and the loop gain flattens at about gm_in·Rz·β, 0.7 at tt with the drawn 1.5 µm. A longer Rz lifts that plateau towards 1 and the gain margin falls; a shorter one loses the zero's phase. The drawn length keeps a gain margin of 5.1 dB or more at every corner.
 
-The phase margin with the PMOS tail handed off falls for two reasons, seen in an operating point of the sign-off deck ota_int at ff_cold with the input at 0.9 V and at 1.73 V: the input gm rises from 197 to 218 µS, and the NMOS pair then draws 6.9 µA a side in place of 3.7 µA from the folding sources, which leaves the PMOS cascodes 8.3 µA in place of 11.5 µA and cuts their gm from 149 to 116 µS, so the folding pole comes down. More folding current would hold it, at the cost of supply current, which is already over its share.
+The phase margin with the PMOS tail handed off falls for two reasons, seen in an operating point of the sign-off deck ota_int at ff_cold with the input at 0.9 V and at 1.73 V: the input gm rises from 197 to 218 µS, and the NMOS pair then draws 6.9 µA a side in place of 3.7 µA from the folding sources, which leaves the PMOS cascodes 8.3 µA in place of 11.5 µA and cuts their gm from 149 to 116 µS, so the folding pole comes down. More folding current holds it (the XBP attempts above), but it lowers the output resistance of the folding branch, and the gain, the input range at ff_cold and the output swing at ff_hot fail in its place.
 
 ## Misses and weaknesses
 
