@@ -131,7 +131,7 @@ The rows below are the cases of the later reviews in the design-review record th
      - With constant bias currents the weak-inversion pair loses the ff_hot GBW (274 against 300 MHz), and the probe's gain margin was 6 to 9 dB.
      - medium
      - Bias currents rising as T/300 K in every bench; the bias generator comes with the core.
-     - ota_int: GBW 135 to 198 MHz, missing the 220, 180 and 300 MHz targets (liclayout:miss:ota_gbw). Gain margin 5.1 to 8.9 dB, 5.1 dB at ss_hot under the probe's 6 dB.
+     - ota_int: GBW 135 to 198 MHz, missing the 220, 180 and 300 MHz targets (liclayout:miss:ota_gbw). Gain margin 5.1 to 8.9 dB, 5.1 dB at ss_hot under the probe's 6 dB (liclayout:miss:ota_gain_margin_ss_hot).
    * - As built, 1
      - At ff_hot the output pfet's Vsg leaves the folding source and cascode out of saturation: with eight output fingers the DC gain was 51 dB.
      - high

@@ -124,7 +124,7 @@ The rest of the extracted rows:
 | ota_pm (°) | ≥ 55 | 63.5 | 67.6 | 67.1 | 58.3 | 57.2 |
 | ota_pm_top (°) | ≥ 55 | 57.6 | 64.0 | 64.3 | **51.4** | 57.6 |
 | ota_pm_bottom (°) | ≥ 55 | 80.4 | 85.1 | 85.6 | 77.4 | 72.5 |
-| ota_gain_margin (dB, printed) | | 7.2 | 7.1 | 5.1 | 8.9 | 7.6 |
+| ota_gain_margin (dB, printed) | ≥ 6 | 7.2 | 7.1 | **5.1** | 8.9 | 7.6 |
 | ota_psrr at 1 MHz (dB) | ≥ 30 | 39.8 | 37.8 | 37.8 | 42.3 | 40.8 |
 | ota_gbw_tt, _ss, _ff (MHz, printed) | 220, 180, 300 | **160.1** | **135.0** | 197.8 | **136.2** | **170.2** |
 | ota_current_tt (µA, printed) | ≤ 70 | **95.9** | | | | |
@@ -195,11 +195,11 @@ Each is a row in `signoff/pending`:
 - liclayout:miss:ota_crossings: the crossing figures in bold above.
 - liclayout:miss:ota_fn2_trunk: a layout test holds the folding node FN2 to a trunk under 20 µm, and the drawn trunk is 24.3 µm.
 - liclayout:review:dac_edge_kick: the 0.1 ns DAC edge kicks X by 62 to 99 mV.
+- liclayout:miss:ota_gain_margin_ss_hot: 5.1 dB of gain margin at ss_hot, under the 6 to 9 dB of the OTA probe. The nulling resistor is xhigh_po and does not track the output stage's gm.
 
 Also, without a pending row:
 
 - The area is 9673.7 µm² against 4,500 µm² in the area budget of the plan.
-- The nulling resistor is xhigh_po and does not track the output stage's gm; the gain margin is 5.1 dB at ss_hot, under the 6 dB of the OTA probe.
 - The benches' bias is an ideal source rising as T/300 K; the bias generator comes with the core.
 - The offset Monte Carlo is not run (liclayout:bench:offset_mc).
 
