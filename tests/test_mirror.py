@@ -7,6 +7,7 @@ import pytest
 from liclayout.layout import tech
 from liclayout.layout.mirror import draw_mirror, unit_order
 from liclayout.layout.tech import RuleError
+from lvtn_checks import check_lvtn
 
 WIRING = [("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
 
@@ -277,20 +278,9 @@ def test_lvt_limit_sizes_draw(polarity, l_min):
 @pytest.mark.parametrize("reference, outputs, dummies", [(2, (2, 4), 1), (1, (1, 2, 4), 2)])
 def test_lvtn_encloses_every_gate_and_dummy(polarity, reference, outputs, dummies):
     cell = draw_mirror(polarity, 2.0, 0.5, reference, outputs, dummies, vt="lvt")
-    diff, tap = region(cell, "diff"), region(cell, "tap")
-    every = (diff & region(cell, "poly")).merged()
+    every = (region(cell, "diff") & region(cell, "poly")).merged()
     assert every.count() == 2 * (reference + sum(outputs)) + 2 * dummies
-    lvtn = region(cell, "lvtn").merged()
-    assert lvtn.count() == 1
-    assert (diff - lvtn).is_empty()
-    assert lvtn.enclosing_check(every, tech.to_dbu(tech.RULES["lvtn.4b"])).is_empty()
-    assert lvtn.width_check(tech.to_dbu(tech.RULES["lvtn.1a"])).is_empty()
-    assert (lvtn & tap).is_empty()
-    well = region(cell, "nwell")
-    if polarity == "pfet":
-        assert (lvtn.sized(tech.to_dbu(tech.RULES["lvtn.10"])) - well).is_empty()
-    else:
-        assert well.is_empty()
+    check_lvtn(cell, polarity, every, 1)
 
 
 @pytest.mark.parametrize("polarity", ["nfet", "pfet"])

@@ -8,6 +8,7 @@ import pytest
 from liclayout.layout import RuleError, draw_mos, tech
 from liclayout.layout.library import LVT_MOS_SIZES, MOS_SIZES
 from liclayout.layout.mos import well_around
+from lvtn_checks import check_lvtn
 
 
 def region(cell, layer):
@@ -200,20 +201,9 @@ def lvt_rule(name):
 @pytest.mark.parametrize("w, l, fingers", [(1.0, 0.35, 2), (2.0, 0.5, 4), (0.42, 0.35, 1), (5.0, 1.0, 8)])
 def test_lvtn_encloses_every_gate(polarity, w, l, fingers):
     cell = draw_mos(polarity, w, l, fingers, vt="lvt")
-    diff, poly, tap = region(cell, "diff"), region(cell, "poly"), region(cell, "tap")
-    lvtn = region(cell, "lvtn").merged()
-    gates = (diff & poly).merged()
-    assert gates.count() == fingers and lvtn.count() == 1
-    assert (gates - lvtn).is_empty() and (diff - lvtn).is_empty()
-    assert lvtn.enclosing_check(gates, lvt_rule("lvtn.4b")).is_empty()
-    assert lvtn.width_check(lvt_rule("lvtn.1a")).is_empty()
-    assert um2(lvtn) >= tech.RULES["lvtn.13"]
-    assert (lvtn & tap).is_empty()
-    well = region(cell, "nwell")
-    if polarity == "pfet":
-        assert (lvtn.sized(lvt_rule("lvtn.10")) - well).is_empty()
-    else:
-        assert well.is_empty()
+    gates = (region(cell, "diff") & region(cell, "poly")).merged()
+    assert gates.count() == fingers
+    check_lvtn(cell, polarity, gates, 1)
 
 
 @pytest.mark.parametrize("polarity", ["nfet", "pfet"])

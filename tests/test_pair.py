@@ -6,6 +6,7 @@ import pytest
 from liclayout.layout import tech
 from liclayout.layout.pair import draw_pair, unit_rows
 from liclayout.layout.tech import RuleError
+from lvtn_checks import check_lvtn
 
 WIRING = [("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
 
@@ -277,21 +278,9 @@ def test_lvt_name_follows_mos():
 @pytest.mark.parametrize("w, l, fingers, dummies", [(4.0, 0.5, 8, 2), (0.42, 0.35, 4, 1)])
 def test_lvtn_encloses_every_gate_and_dummy(polarity, w, l, fingers, dummies):
     cell = draw_pair(polarity, w, l, fingers, dummies, vt="lvt")
-    diff, tap = region(cell, "diff"), region(cell, "tap")
     every = gates(cell, region(cell, "poly"))
     assert every.count() == 2 * fingers + 4 * dummies
-    lvtn = region(cell, "lvtn").merged()
-    assert lvtn.count() == 2
-    assert (diff - lvtn).is_empty()
-    assert lvtn.enclosing_check(every, tech.to_dbu(tech.RULES["lvtn.4b"])).is_empty()
-    assert lvtn.width_check(tech.to_dbu(tech.RULES["lvtn.1a"])).is_empty()
-    assert lvtn.space_check(tech.to_dbu(tech.RULES["lvtn.2"])).is_empty()
-    assert (lvtn & tap).is_empty()
-    well = region(cell, "nwell")
-    if polarity == "pfet":
-        assert (lvtn.sized(tech.to_dbu(tech.RULES["lvtn.10"])) - well).is_empty()
-    else:
-        assert well.is_empty()
+    check_lvtn(cell, polarity, every, 2)
 
 
 @pytest.mark.parametrize("polarity", ["nfet", "pfet"])

@@ -73,25 +73,22 @@ NWELL_MIN = RULES["nwell.2a"]   # nwell spacing across the box
 
 
 def draw_ptap_ring(width, height, kit=tech.KIT):
-    params = RingParams("ptap", width, height, kit)
-    params.validate(PTAP_MIN)
-    canvas = Canvas(params.name)
-    hole = (0.0, 0.0, float(width), float(height))
-    for side in SIDES:
-        draw_side(canvas, PTAP, hole, side)
-    canvas.label("B", "met1", port_box(PTAP, hole))
-    return canvas.finish([], ["B"])
+    return draw_ring("ptap", PTAP, PTAP_MIN, "B", width, height, kit)
 
 
 def draw_nwell_ring(width, height, kit=tech.KIT):
-    params = RingParams("nwell", width, height, kit)
-    params.validate(NWELL_MIN)
+    return draw_ring("nwell", NWELL, NWELL_MIN, "W", width, height, kit)
+
+
+def draw_ring(kind, profile, minimum, port, width, height, kit):
+    params = RingParams(kind, width, height, kit)
+    params.validate(minimum)
     canvas = Canvas(params.name)
     hole = (0.0, 0.0, float(width), float(height))
     for side in SIDES:
-        draw_side(canvas, NWELL, hole, side)
-    canvas.label("W", "met1", port_box(NWELL, hole))
-    return canvas.finish([], ["W"])
+        draw_side(canvas, profile, hole, side)
+    canvas.label(port, "met1", port_box(profile, hole))
+    return canvas.finish([], [port])
 
 
 def draw_side(canvas, profile, hole, side):
