@@ -144,6 +144,23 @@ def well_around(box, lvtn):
             max(box[2], round(lvtn[2] + grow, 4)), max(box[3], round(lvtn[3] + grow, 4)))
 
 
+def draw_implants(canvas, polarity, vt, right, w, tap, well_x, tap_implant=True):
+    """Implants over a diffusion strip from x = 0 to right and over its tap, lvtn over an lvt
+    strip, and a pfet's n-well from well_x[0] to well_x[1], from below the tap to above the strip."""
+    enclose = RULES["nsd.5a"]
+    diff_layer, tap_layer = ("nsdm", "psdm") if polarity == "nfet" else ("psdm", "nsdm")
+    canvas.rect(diff_layer, -enclose, -enclose, right + enclose, w + enclose)
+    if tap_implant:
+        canvas.rect(tap_layer, tap[0] - enclose, tap[1] - enclose, tap[2] + enclose, tap[3] + enclose)
+    lvtn = lvtn_over(canvas, right, w) if vt == "lvt" else None
+    if polarity == "pfet":
+        well = max(RULES["difftap.8"], RULES["difftap.10"])
+        well_box = (well_x[0] - well, tap[1] - well, well_x[1] + well, w + well)
+        if lvtn:
+            well_box = well_around(well_box, lvtn)
+        canvas.rect("nwell", *well_box)
+
+
 def size_text(value):
     text = f"{value:.3f}".rstrip("0")
     if text.endswith("."):
@@ -215,18 +232,7 @@ def draw_mos(polarity, w, l, fingers, kit=tech.KIT, vt="std"):
     body = canvas.rect("met1", body_mcons[0][0] - RULES["m1.5"], BODY_CUT_Y - RULES["m1.4"],
                        body_mcons[-1][2] + RULES["m1.5"], BODY_CUT_Y + LICON + RULES["m1.4"])
 
-    # IMPLANTS AND WELL
-    enclose = RULES["nsd.5a"]
-    diff_implant, tap_implant = ("nsdm", "psdm") if polarity == "nfet" else ("psdm", "nsdm")
-    canvas.rect(diff_implant, -enclose, -enclose, right + enclose, w + enclose)
-    canvas.rect(tap_implant, tap[0] - enclose, tap[1] - enclose, tap[2] + enclose, tap[3] + enclose)
-    lvtn = lvtn_over(canvas, right, w) if vt == "lvt" else None
-    if polarity == "pfet":
-        well = max(RULES["difftap.8"], RULES["difftap.10"])
-        well_box = (EDGE - well, tap[1] - well, right + well, w + well)
-        if lvtn:
-            well_box = well_around(well_box, lvtn)
-        canvas.rect("nwell", *well_box)
+    draw_implants(canvas, polarity, vt, right, w, tap, (EDGE, right))
 
     # PINS
     canvas.label("D", "met1", drain_bus)

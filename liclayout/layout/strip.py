@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import contacts, tech
-from .mos import GATE_LICON_GAP, LICON, M1_STRIPE, MCON, SD, MosParams, check_model_bin, lvtn_over, well_around
+from .mos import GATE_LICON_GAP, LICON, M1_STRIPE, MCON, SD, MosParams, check_model_bin, draw_implants
 from .tech import RULES
 
 # FIXED GEOMETRY (um)
@@ -187,17 +187,7 @@ def draw_strip(canvas, polarity, w, l, units, dummies, source, top, bottom, tap=
                     licons[-1][2] + npc, dummy_licon_y + LICON + npc)
 
     # IMPLANTS AND WELL
-    enclose = RULES["nsd.5a"]
-    diff_implant, tap_implant = ("nsdm", "psdm") if polarity == "nfet" else ("psdm", "nsdm")
-    canvas.rect(diff_implant, -enclose, -enclose, right + enclose, w + enclose)
-    if tap:
-        canvas.rect(tap_implant, tap_x0 - enclose, tap_y0 - enclose, tap_x1 + enclose, tap_y1 + enclose)
-    lvtn = lvtn_over(canvas, right, w) if vt == "lvt" else None
-    if polarity == "pfet":
-        well = max(RULES["difftap.8"], RULES["difftap.10"])
-        well_box = (tap_x0 - well, tap_y0 - well, tap_x1 + well, w + well)
-        if lvtn:
-            well_box = well_around(well_box, lvtn)
-        canvas.rect("nwell", *well_box)
+    draw_implants(canvas, polarity, vt, right, w, (tap_x0, tap_y0, tap_x1, tap_y1), (tap_x0, tap_x1),
+                  tap_implant=tap)
 
     return Strip(top_buses, bottom_buses, tap_box, body, right)
