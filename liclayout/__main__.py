@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .layout import ota
+from .layout import ota, placer
 from .layout.library import kinds, primitives
 from . import benches, symbols
 
@@ -16,11 +16,11 @@ def build(out):
     print(f"wrote {len(names)} cells to {out}")
 
 
-def build_ota(schematic, out):
+def build_block(schematic, out, block=None):
     try:
-        built, gds, spice = ota.build(schematic, out)
-    except ota.BuildError as error:
-        print(f"ota: {error}", file=sys.stderr)
+        built, gds, spice = placer.build(schematic, out, block)
+    except placer.BuildError as error:
+        print(f"{block.top if block else schematic.stem}: {error}", file=sys.stderr)
         return 1
     width, height = built.plan.size()
     print(f"wrote {gds} and {spice}: {len(built.plan.parts)} primitive instances, {width:.2f} x {height:.2f} um")
@@ -39,11 +39,16 @@ def main(argv=None):
     command = commands.add_parser("ota", help="netlist the OTA schematic and draw it from the primitive cells")
     command.add_argument("--out", type=Path, default=Path("build/asdm"))
     command.add_argument("--schematic", type=Path, default=Path("xschem/ota.sch"))
+    command = commands.add_parser("block", help="netlist a block's schematic and draw it from the primitive cells")
+    command.add_argument("--schematic", type=Path, required=True, help="xschem/NAME.sch, described in liclayout/layout/NAME.py")
+    command.add_argument("--out", type=Path, default=Path("build/asdm"))
     args = parser.parse_args(argv)
     if args.command == "build":
         build(args.out)
     elif args.command == "ota":
-        return build_ota(args.schematic, args.out)
+        return build_block(args.schematic, args.out, ota.BLOCK)
+    elif args.command == "block":
+        return build_block(args.schematic, args.out)
     elif args.command == "symbols":
         names = symbols.write(kinds(), args.out)
         print(f"wrote {len(names)} symbols to {args.out}")

@@ -1,5 +1,6 @@
 import re
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +8,7 @@ import pytest
 
 from liclayout import symbols
 from liclayout.checks import rings
-from liclayout.layout import names, ota, tech
+from liclayout.layout import names, ota, placer, tech
 from liclayout.layout.mim import MimParams
 from liclayout.layout.mirror import MirrorParams
 from liclayout.layout.mos import MosParams
@@ -21,17 +22,17 @@ MATCHED = ("XIN", "XIP", "XNM")
 
 @pytest.fixture(scope="module")
 def text(tmp_path_factory):
-    return ota.netlist_schematic(SCHEMATIC, tmp_path_factory.mktemp("xschem"))
+    return placer.netlist_schematic(SCHEMATIC, tmp_path_factory.mktemp("xschem"))
 
 
 @pytest.fixture(scope="module")
 def netlist(text):
-    return ota.read_netlist(text)
+    return placer.read_netlist(text, "ota")
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    return ota.build(SCHEMATIC, tmp_path_factory.mktemp("asdm"))
+    return placer.build(SCHEMATIC, tmp_path_factory.mktemp("asdm"))
 
 
 def region(layout, cell, layer, deep=True):
@@ -43,18 +44,18 @@ def region(layout, cell, layer, deep=True):
 
 def replaced(netlist_text, old, new):
     assert old in netlist_text
-    return ota.read_netlist(netlist_text.replace(old, new, 1))
+    return placer.read_netlist(netlist_text.replace(old, new, 1), "ota")
 
 
 # SCHEMATIC AND SYMBOL
 def test_xschem_netlists_the_ports_in_order(text, netlist):
     assert re.search(r"^\.subckt ota INP INN OUT IBIAS VDDA VSS$", text, re.MULTILINE)
-    assert netlist.ports == list(ota.PORTS)
+    assert netlist.ports == list(ota.BLOCK.ports)
 
 
 def test_block_symbol_pins_follow_the_ports():
     places = symbols.pin_places((ROOT / "xschem" / "ota.sym").read_text())
-    assert [name for name, _, _ in places] == list(ota.PORTS)
+    assert [name for name, _, _ in places] == list(ota.BLOCK.ports)
 
 
 def test_every_instance_uses_the_symbol_of_its_cell():
@@ -92,7 +93,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
     for layer in ("met1", "met2", "met3", "met4"):
         for shape in top.shapes(tech.layer_index(layout, f"{layer}_label")).each(db.Shapes.STexts):
             labels[shape.text.string] = (layer, shape.text.trans.disp)
-    assert sorted(labels) == sorted(ota.PORTS)
+    assert sorted(labels) == sorted(ota.BLOCK.ports)
     for name, (layer, point) in labels.items():
         metal = region(layout, top, layer, deep=False)
         assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, name
@@ -106,7 +107,7 @@ def test_ring_is_closed(built):
 
 def test_routes_follow_the_netlist(built):
     result, _, _ = built
-    assert ota.metal_faults(result.layout, result.top, result.plan.probes) == []
+    assert placer.metal_faults(result.layout, result.top, result.plan.probes) == []
     probed = {name for name, _, _, _ in result.plan.probes}
     pins = {f"{part.name}.{pin.port}" for part in result.plan.parts for pin in part.pins}
     assert pins <= probed and "ring.B" in probed
@@ -141,7 +142,7 @@ def test_ports_leave_on_their_sides(built):
     result, _, _ = built
     plan = result.plan
     for net, box in plan.ports.items():
-        if net in ota.LEFT_PORTS:
+        if net in ota.BLOCK.left_ports:
             assert box[2] < plan.hole_x[0], net
         else:
             assert box[0] > plan.hole_x[1], net
@@ -187,7 +188,7 @@ def test_nets_over_several_channels_rise_inside_the_core(built):
 
 def test_risers_keep_clear_of_the_drops(built):
     plan = built[0].plan
-    apart = tech.to_dbu(ota.WIRE + ota.SPACE["met3"])
+    apart = tech.to_dbu(placer.WIRE + placer.SPACE["met3"])
     for net, x in plan.spine.items():
         low, high = plan.channels[net][0], plan.channels[net][-1]
         for part, access in plan.accesses:
@@ -196,25 +197,25 @@ def test_risers_keep_clear_of_the_drops(built):
 
 
 def test_nets_without_a_free_column_get_a_spine_beside_the_core(netlist, monkeypatch):
-    monkeypatch.setattr(ota.Floorplan, "riser", lambda self, net, channels: None)
-    result = ota.draw_ota(netlist)
+    monkeypatch.setattr(placer.Floorplan, "riser", lambda self, net, channels: None)
+    result = placer.draw(netlist, ota.BLOCK)
     plan = result.plan
     several = [net for net, channels in plan.channels.items() if len(channels) > 1]
     assert several
     for net in several:
         assert not plan.core[0] <= plan.spine[net] <= plan.core[1], net
-    assert ota.metal_faults(result.layout, result.top, plan.probes) == []
+    assert placer.metal_faults(result.layout, result.top, plan.probes) == []
 
 
 def test_a_placement_without_a_solution_fails(built):
     plan = built[0].plan
-    with pytest.raises(ota.BuildError, match="the placement in x has no solution"):
-        ota.place_x(plan.rows, weights={"FP1": -1})
+    with pytest.raises(placer.BuildError, match="the placement in x has no solution"):
+        placer.place_x(plan.rows, ota.BLOCK, weights={"FP1": -1})
 
 
 def test_rows_keep_the_table_order_and_the_cell_gap(built):
     plan = built[0].plan
-    gap = tech.to_dbu(ota.CELL_GAP)
+    gap = tech.to_dbu(placer.CELL_GAP)
     for row in plan.rows:
         orders = [ota.PLACES[part.name][1] for part in row]
         assert orders == sorted(orders)
@@ -225,7 +226,7 @@ def test_rows_keep_the_table_order_and_the_cell_gap(built):
 def test_pairs_prefer_mirrored_drops(built):
     plan = built[0].plan
     for part in plan.parts:
-        if part.recipe.kind not in ota.PAIR_KINDS:
+        if part.recipe.kind not in placer.PAIR_KINDS:
             continue
         pins = {pin.port: pin for pin in part.pins}
         for first, second in (("D1", "D2"), ("G1", "G2")):
@@ -239,29 +240,29 @@ def test_flipped_cells_are_mirrored_and_still_routed(netlist):
     table["XON"] = table["XON"][:2] + ("x",)
     table["XRN"] = table["XRN"][:2] + ("y",)
     table["XIN"] = table["XIN"][:2] + ("xy",)
-    result = ota.draw_ota(netlist, table=table)
+    result = placer.draw(netlist, replace(ota.BLOCK, places=table))
     placed = {result.layout.cell(instance.cell_index).name: instance.trans for instance in result.top.each_inst()}
     cells = {instance.name: instance.cell for instance in netlist.instances}
     assert placed[cells["XON"]].rot == db.Trans.M90.rot
     assert placed[cells["XRN"]].rot == db.Trans.M0.rot
     assert placed[cells["XIN"]].rot == db.Trans.R180.rot
-    assert ota.metal_faults(result.layout, result.top, result.plan.probes) == []
+    assert placer.metal_faults(result.layout, result.top, result.plan.probes) == []
 
 
 def test_a_mim_cannot_be_flipped_bottom_to_top(netlist):
     table = dict(ota.PLACES)
     table["XCC"] = table["XCC"][:2] + ("y",)
-    with pytest.raises(ota.BuildError, match="XCC cannot be flipped bottom to top"):
-        ota.draw_ota(netlist, table=table)
+    with pytest.raises(placer.BuildError, match="XCC cannot be flipped bottom to top"):
+        placer.draw(netlist, replace(ota.BLOCK, places=table))
 
 
 def test_an_instance_missing_from_the_table_gets_its_band_row(text):
     netlist = replaced(text, "XRN NR NR VSS VSS", "XRQ NR NR VSS VSS")
-    result = ota.draw_ota(netlist)
+    result = placer.draw(netlist, ota.BLOCK)
     part = next(part for part in result.plan.parts if part.name == "XRQ")
     bottom = min(part.row for part in result.plan.parts if part.name in ota.PLACES and ota.PLACES[part.name][0] == 0)
     assert part.row == bottom and part is result.plan.rows[bottom][-1]
-    assert ota.metal_faults(result.layout, result.top, result.plan.probes) == []
+    assert placer.metal_faults(result.layout, result.top, result.plan.probes) == []
 
 
 @pytest.mark.parametrize("place", [(-1, 0, ""), (0, -1, ""), ("1", 0, ""), (True, 0, ""), (0, 0, "z"),
@@ -269,27 +270,27 @@ def test_an_instance_missing_from_the_table_gets_its_band_row(text):
 def test_a_bad_table_entry_fails(netlist, place):
     table = dict(ota.PLACES)
     table["XRN"] = place
-    with pytest.raises(ota.BuildError, match=re.escape(f"the placement of XRN is {place!r}, not (row, order, flip)")):
-        ota.draw_ota(netlist, table=table)
+    with pytest.raises(placer.BuildError, match=re.escape(f"the placement of XRN is {place!r}, not (row, order, flip)")):
+        placer.draw(netlist, replace(ota.BLOCK, places=table))
 
 
 # TRACKS
 def trunk(net, x0, x1):
-    return ota.Trunk(net, 0, tech.to_dbu(x0), tech.to_dbu(x1))
+    return placer.Trunk(net, 0, tech.to_dbu(x0), tech.to_dbu(x1))
 
 
 @pytest.mark.parametrize("gap, shared", [(0.40, True), (0.395, False)])
 def test_trunks_share_a_track_at_the_met4_spacing(gap, shared):
     first, second = trunk("A", 0, 5), trunk("B", 5 + gap, 9)
     for units in ([[first], [second]], [[second], [first]]):
-        found = dict((item.net, track) for item, track in ota.assign_tracks(units))
+        found = dict((item.net, track) for item, track in placer.assign_tracks(units))
         assert (found["A"] == found["B"]) is shared
 
 
 def test_twin_trunks_take_neighbouring_tracks():
     long, short = trunk("L", 0, 20), trunk("S", 0, 3)
     twins = [trunk("D1", 4, 10), trunk("D2", 4, 12)]
-    found = dict((item.net, track) for item, track in ota.assign_tracks([[long], [short], twins]))
+    found = dict((item.net, track) for item, track in placer.assign_tracks([[long], [short], twins]))
     assert found["L"] == 0 and found["S"] == 1
     assert (found["D1"], found["D2"]) == (1, 2)
 
@@ -317,7 +318,7 @@ def test_metal_check_finds_a_short(built):
     first, second = result.plan.ports["INP"], result.plan.ports["INN"]
     bridge = db.Box(first[0], min(first[1], second[1]), first[0] + 300, max(first[3], second[3]))
     top.shapes(tech.layer_index(layout, "met4")).insert(bridge)
-    faults = ota.metal_faults(layout, top, result.plan.probes)
+    faults = placer.metal_faults(layout, top, result.plan.probes)
     assert faults == ["nets INP and INN are shorted"] or faults == ["nets INN and INP are shorted"]
 
 
@@ -330,20 +331,20 @@ def test_metal_check_finds_an_open(built):
     for shape in list(cuts.each()):
         if shape.bbox().center().x == x:
             cuts.erase(shape)
-    faults = ota.metal_faults(layout, top, result.plan.probes)
+    faults = placer.metal_faults(layout, top, result.plan.probes)
     assert len(faults) == 1 and faults[0].startswith("net IBIAS is open between") and "XBN.R" in faults[0]
 
 
 def test_metal_check_finds_a_probe_off_metal(built):
     result, _, _ = built
     probes = result.plan.probes + [("nowhere", "VSS", "met2", (-900000, -900000, -899000, -899000))]
-    assert ota.metal_faults(result.layout, result.top, probes) == ["nowhere has no met2 under it"]
+    assert placer.metal_faults(result.layout, result.top, probes) == ["nowhere has no met2 under it"]
 
 
 def test_metal_check_refuses_a_layer_it_does_not_trace(built):
     result, _, _ = built
     probes = result.plan.probes + [("gate", "VSS", "poly", (0, 0, 10, 10))]
-    assert ota.metal_faults(result.layout, result.top, probes) == ["gate is on poly, outside the routing metals"]
+    assert placer.metal_faults(result.layout, result.top, probes) == ["gate is on poly, outside the routing metals"]
 
 
 # OTHER SIZES
@@ -358,12 +359,12 @@ def test_other_sizes_build_from_their_names(text):
     }
     for name, cell in sizes.items():
         text = re.sub(rf"^({name} .*) \S+$", rf"\1 {cell}", text, flags=re.MULTILINE)
-    netlist = ota.read_netlist(text)
-    result = ota.draw_ota(netlist)
+    netlist = placer.read_netlist(text, "ota")
+    result = placer.draw(netlist, ota.BLOCK)
     placed = Counter(result.layout.cell(instance.cell_index).name for instance in result.top.each_inst())
     for cell in sizes.values():
         assert placed[cell] == 1
-    assert ota.metal_faults(result.layout, result.top, result.plan.probes) == []
+    assert placer.metal_faults(result.layout, result.top, result.plan.probes) == []
 
 
 # NETLISTS THAT CANNOT BE DRAWN
@@ -377,26 +378,26 @@ def test_other_sizes_build_from_their_names(text):
      ".subckt ota has ports INN INP OUT IBIAS VDDA VSS, not INP INN OUT IBIAS VDDA VSS"),
     ("XTP TP PB VDDA VDDA", "XBP TP PB VDDA VDDA", "instance XBP appears twice"),
     (" lic_pfet_01v8_w2p0_l1p0_nf8", " lic_pnp_05v5_w3p4_l3p4_3x3",
-     "XTP is a pnp cell (lic_pnp_05v5_w3p4_l3p4_3x3), which the OTA build does not place"),
+     "XTP is a pnp cell (lic_pnp_05v5_w3p4_l3p4_3x3), which the ota build does not place"),
 ])
 def test_bad_netlists_fail(text, old, new, words):
-    with pytest.raises(ota.BuildError, match=re.escape(words)):
-        ota.draw_ota(replaced(text, old, new))
+    with pytest.raises(placer.BuildError, match=re.escape(words)):
+        placer.draw(replaced(text, old, new), ota.BLOCK)
 
 
 def test_a_cell_kind_that_is_not_placed_fails(text):
     netlist = replaced(text, "XRN NR NR VSS VSS lic_nfet_01v8_w1p0_l0p25_nf1",
                        "XRN NR NR VSS VSS lic_nfet_01v8_w1p0_l0p15_nf1_in_ptap_ring")
-    with pytest.raises(ota.BuildError, match="XRN is a nfet_ptap_ring cell .* which the OTA build does not place"):
-        ota.draw_ota(netlist)
+    with pytest.raises(placer.BuildError, match="XRN is a nfet_ptap_ring cell .* which the ota build does not place"):
+        placer.draw(netlist, ota.BLOCK)
 
 
 def test_a_port_without_an_instance_fails(text):
-    netlist = ota.read_netlist(text)
-    netlist = ota.Netlist(netlist.name, netlist.ports, [instance for instance in netlist.instances
+    netlist = placer.read_netlist(text, "ota")
+    netlist = placer.Netlist(netlist.name, netlist.ports, [instance for instance in netlist.instances
                                                         if "IBIAS" not in instance.nets], netlist.text)
-    with pytest.raises(ota.BuildError, match="port IBIAS reaches no instance"):
-        ota.draw_ota(netlist)
+    with pytest.raises(placer.BuildError, match="port IBIAS reaches no instance"):
+        placer.draw(netlist, ota.BLOCK)
 
 
 @pytest.mark.parametrize("body, words", [
@@ -406,13 +407,13 @@ def test_a_port_without_an_instance_fails(text):
     (".subckt ota INP INN OUT IBIAS VDDA VSS\nXA lic_nfet_01v8_w1p0_l0p15_nf1\n.ends\n", "cannot read the instance line"),
 ])
 def test_garbled_netlists_fail(body, words):
-    with pytest.raises(ota.BuildError, match=re.escape(words)):
-        ota.read_netlist(body)
+    with pytest.raises(placer.BuildError, match=re.escape(words)):
+        placer.read_netlist(body, "ota")
 
 
 def test_continued_lines_are_joined():
-    netlist = ota.read_netlist(".subckt ota INP INN\n+ OUT IBIAS VDDA VSS\nXA OUT INP\n+ VSS VSS lic_nfet_01v8_w1p0_l0p15_nf1\n.ends\n")
-    assert netlist.ports == list(ota.PORTS)
+    netlist = placer.read_netlist(".subckt ota INP INN\n+ OUT IBIAS VDDA VSS\nXA OUT INP\n+ VSS VSS lic_nfet_01v8_w1p0_l0p15_nf1\n.ends\n", "ota")
+    assert netlist.ports == list(ota.BLOCK.ports)
     assert netlist.instances[0].nets == ["OUT", "INP", "VSS", "VSS"]
 
 
@@ -423,26 +424,26 @@ def test_a_pin_left_open_in_the_schematic_fails(tmp_path):
     label = next(index for index in range(place + 1, len(lines)) if "lab=NR}" in lines[index])
     (tmp_path / "ota.sch").write_text("\n".join(lines[:label] + lines[label + 1:]) + "\n")
     (tmp_path / "ota.sym").write_text((ROOT / "xschem" / "ota.sym").read_text())
-    with pytest.raises(ota.BuildError, match=r"pin XRF\.D is unconnected"):
-        ota.build(tmp_path / "ota.sch", tmp_path / "out")
+    with pytest.raises(placer.BuildError, match=r"pin XRF\.D is unconnected"):
+        placer.build(tmp_path / "ota.sch", tmp_path / "out")
 
 
 def test_a_symbol_that_xschem_cannot_find_fails(tmp_path):
     text = SCHEMATIC.read_text().replace("{lic_nfet.sym}", "{lic_nothing.sym}", 1)
     (tmp_path / "ota.sch").write_text(text)
     (tmp_path / "ota.sym").write_text((ROOT / "xschem" / "ota.sym").read_text())
-    with pytest.raises(ota.BuildError, match="out of the netlist"):
-        ota.netlist_schematic(tmp_path / "ota.sch", tmp_path / "work")
+    with pytest.raises(placer.BuildError, match="out of the netlist"):
+        placer.netlist_schematic(tmp_path / "ota.sch", tmp_path / "work")
 
 
 def test_missing_xschem_fails(tmp_path):
-    with pytest.raises(ota.BuildError, match="not on the PATH"):
-        ota.netlist_schematic(SCHEMATIC, tmp_path, xschem="no-such-xschem")
+    with pytest.raises(placer.BuildError, match="not on the PATH"):
+        placer.netlist_schematic(SCHEMATIC, tmp_path, xschem="no-such-xschem")
 
 
 def test_missing_schematic_fails(tmp_path):
-    with pytest.raises(ota.BuildError, match="no schematic at"):
-        ota.netlist_schematic(tmp_path / "none.sch", tmp_path)
+    with pytest.raises(placer.BuildError, match="no schematic at"):
+        placer.netlist_schematic(tmp_path / "none.sch", tmp_path)
 
 
 # SPACING CHECK
@@ -450,26 +451,26 @@ def test_missing_schematic_fails(tmp_path):
 def test_apart_at_the_spacing(gap, expected):
     first = [("met1", (0, 0, 100, 100))]
     second = [("met1", (100 + gap, 0, 300, 100))]
-    assert ota.apart(first, second) is expected
-    assert ota.apart(second, first) is expected
+    assert placer.apart(first, second) is expected
+    assert placer.apart(second, first) is expected
 
 
 def test_apart_ignores_other_layers():
-    assert ota.apart([("met1", (0, 0, 100, 100))], [("met2", (0, 0, 100, 100))])
+    assert placer.apart([("met1", (0, 0, 100, 100))], [("met2", (0, 0, 100, 100))])
 
 
 def test_apart_measures_corners_euclidean():
     # 99 by 99 dbu diagonally is 140 dbu, 98 by 98 is 139
-    assert ota.apart([("met1", (0, 0, 100, 100))], [("met1", (199, 199, 300, 300))])
-    assert not ota.apart([("met1", (0, 0, 100, 100))], [("met1", (198, 198, 300, 300))])
+    assert placer.apart([("met1", (0, 0, 100, 100))], [("met1", (199, 199, 300, 300))])
+    assert not placer.apart([("met1", (0, 0, 100, 100))], [("met1", (198, 198, 300, 300))])
 
 
 def test_clear_allows_touching_own_metal_and_refuses_a_notch():
-    shapes = ota.Shapes()
+    shapes = placer.Shapes()
     shapes.add("met1", (0, 0, 1000, 230))
     shapes.add("met1", (0, 370, 1000, 600))
     own = {"met1": {0}}
-    assert ota.clear(shapes, [("met1", (100, 0, 360, 230))], own)                # inside its own bus
-    assert ota.clear(shapes, [("met1", (100, -30, 360, 230))], own)              # sticks out below
-    assert not ota.clear(shapes, [("met1", (100, 0, 360, 260))], own)            # 0.11 um from the other bus
-    assert not ota.clear(shapes, [("met1", (1050, 0, 1310, 230))], own)          # a notch of 0.05 um at the end
+    assert placer.clear(shapes, [("met1", (100, 0, 360, 230))], own)                # inside its own bus
+    assert placer.clear(shapes, [("met1", (100, -30, 360, 230))], own)              # sticks out below
+    assert not placer.clear(shapes, [("met1", (100, 0, 360, 260))], own)            # 0.11 um from the other bus
+    assert not placer.clear(shapes, [("met1", (1050, 0, 1310, 230))], own)          # a notch of 0.05 um at the end
