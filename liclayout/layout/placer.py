@@ -60,6 +60,7 @@ COLUMN_STEP = 0.05         # between the drop columns that a pin tries
 SITE_STEP = 0.01           # between the via places on a short port
 FINE_PORT = 2.0            # ports shorter than this are tried on SITE_STEP
 SEARCH = 20000             # most trials when the pins of one part must be fitted together
+PAD_MAX = 4 * PITCH        # most room added on each side of a crowded cell
 
 MOS_KINDS = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
 MIRRORED = {"D1": "D2", "D2": "D1", "G1": "G2", "G2": "G1"}
@@ -72,8 +73,19 @@ class BuildError(ValueError):
     """A block description, netlist or schematic that the block build cannot draw."""
 
 
+class Crowded(BuildError):
+    """The pins of one part find no drop columns that keep them apart."""
+
+    def __init__(self, part, message):
+        super().__init__(message)
+        self.part = part
+
+
 def dbu(value):
     return tech.to_dbu(value)
+
+
+SPACE_DBU = {layer: dbu(value) for layer, value in SPACE.items()}
 
 
 def dbu_box(x0, y0, x1, y1):
@@ -280,6 +292,9 @@ class Part:
     dx: int = 0
     dy: int = 0
     outline: tuple = None            # bbox with the access shapes, part coordinates, dbu
+    pad: int = 0                     # room for drops on each side of the cell, dbu
+    early: int = 0                   # planned ahead of the parts with a lower count, after it found no columns
+    bare: "Shapes" = None            # the cell's own shapes, before any access
 
     @property
     def name(self):
@@ -287,9 +302,10 @@ class Part:
 
     @property
     def box(self):
-        """The cell's bbox in part coordinates, which are cell coordinates after the flip."""
+        """The cell's bbox and pad in part coordinates, which are cell coordinates after the flip."""
         box = self.cell.top.bbox()
-        return flipped((box.left, box.bottom, box.right, box.top), self.flip)
+        x0, y0, x1, y1 = flipped((box.left, box.bottom, box.right, box.top), self.flip)
+        return (x0 - self.pad, y0, x1 + self.pad, y1)
 
 
 def flipped(box, flip):
@@ -359,6 +375,11 @@ class Shapes:
         self.lists.setdefault(layer, []).append(tuple(box))
         self.arrays.pop(layer, None)
 
+    def copy(self):
+        shapes = Shapes()
+        shapes.lists = {layer: list(boxes) for layer, boxes in self.lists.items()}
+        return shapes
+
     def array(self, layer):
         if layer not in self.arrays:
             self.arrays[layer] = np.array(self.lists.get(layer, []), dtype=np.int64).reshape(-1, 4)
@@ -426,7 +447,7 @@ def clear(shapes, new, own=None):
 def apart(first, second):
     """Whether two lists of (layer, box) pieces keep their spacing."""
     for layer, box in first:
-        limit = dbu(SPACE[layer])
+        limit = SPACE_DBU[layer]
         for other_layer, other in second:
             if other_layer != layer:
                 continue
@@ -442,7 +463,7 @@ def spaced(shapes, layer, box, joined):
     if not len(boxes):
         return True
     distance = gaps(boxes, box)
-    near = [int(index) for index in np.nonzero(distance < dbu(SPACE[layer]))[0]]
+    near = [int(index) for index in np.nonzero(distance < SPACE_DBU[layer])[0]]
     if any(index not in joined for index in near):
         return False
     if any(inside(box, tuple(boxes[index])) for index in joined):
@@ -550,16 +571,24 @@ class Planner:
         xs = np.array([site[0] for site in sites])
         half = dbu(PAD2 / 2)
         cut = dbu(CUTS["via2"] / 2)
+        wire, jog = dbu(WIRE / 2), dbu(JOG)
         found = []
         for x2 in columns:
+            if not self.free(channel, x2 - wire, x2 + wire):
+                continue
+            drops = {}
             for index in np.argsort(np.abs(xs - x2), kind="stable"):
                 x, y, lower = sites[index]
-                if abs(x - x2) > dbu(JOG):
+                if abs(x - x2) > jog:
                     break
                 bar = (min(x, x2) - half, y - half, max(x, x2) + half, y + half)
                 upper = [("met2", bar), ("via2", centred(x2, y, cut, cut))]
                 access = Access(pin, direction, channel, x2, y, lower + upper, abs(x2 - x))
-                if clear(self.shapes, upper) and self.drop_clear(access):
+                if not clear(self.shapes, upper):
+                    continue
+                if y not in drops:
+                    drops[y] = self.drop_clear(access)
+                if drops[y]:
                     found.append(access)
                     break
         return found
@@ -771,9 +800,14 @@ class Floorplan:
                 raise BuildError(f"{instance.name} cannot be flipped bottom to top: its pins leave only downwards")
             self.parts.append(part)
         for part in self.parts:
-            part.geometry = Shapes.of_cell(part.cell, part.flip)
+            part.bare = Shapes.of_cell(part.cell, part.flip)
             for port, net in zip(part.cell.ports, part.instance.nets):
                 part.pins.append(Pin(part.name, port.name, net, port.layer, flipped(dbu_box(*port.box), part.flip)))
+        self.restart()
+
+    def restart(self):
+        for part in self.parts:
+            part.geometry = part.bare.copy()
         self.accesses = []
         self.reserved = {}
 
@@ -817,7 +851,7 @@ class Floorplan:
             for pin in part.pins:
                 pins_by_net.setdefault(pin.net, []).append((pin, part))
         self.channels = channel_sets(pins_by_net, len(self.rows), self.block.ground)
-        crowded = sorted(self.parts, key=lambda part: (part.recipe.kind not in PAIR_KINDS,
+        crowded = sorted(self.parts, key=lambda part: (-part.early, part.recipe.kind not in PAIR_KINDS,
                                                        -len(part.pins) / (part.box[2] - part.box[0]), part.name))
         for part in crowded:
             self.plan_part(part)
@@ -899,8 +933,8 @@ class Floorplan:
             if chosen is not None:
                 return chosen
         ports = ", ".join(port for port, _ in variables)
-        raise BuildError(f"the pins of {part.name} ({ports}) cannot all leave the cell: "
-                         "no set of drop columns keeps them apart")
+        raise Crowded(part, f"the pins of {part.name} ({ports}) cannot all leave the cell: "
+                            "no set of drop columns keeps them apart")
 
     def fit(self, part, variables, reach):
         """One option per variable, all clear of each other, or None.
@@ -1224,8 +1258,22 @@ class Floorplan:
 
     # DRAW
     def draw(self):
-        self.place_columns()
-        self.plan()
+        # A part whose pins cannot all leave it is planned first on the next attempt, and
+        # if it had been planned early already it is also given a pitch more room on each
+        # side. The OTA's cells are wide enough that this never happens there.
+        while True:
+            try:
+                self.place_columns()
+                self.plan()
+                break
+            except Crowded as crowded:
+                part = crowded.part
+                if part.early:
+                    if part.pad >= dbu(PAD_MAX):
+                        raise
+                    part.pad += dbu(PITCH)
+                part.early = max(other.early for other in self.parts) + 1
+                self.restart()
         self.spines()
         self.ring_tie()
         self.trunks()
