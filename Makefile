@@ -20,9 +20,12 @@ $(VENV)/installed: pyproject.toml
 layout: $(VENV)/installed
 	$(PY) -m liclayout build --out build/primitives
 
-# OTA FROM THE PRIMITIVES (netlisted by xschem from xschem/ota.sch)
-asdm: $(VENV)/installed
-	$(PY) -m liclayout ota --out build/asdm
+# BLOCKS FROM THE PRIMITIVES (netlisted by xschem from xschem/NAME.sch, described in liclayout/layout/NAME.py)
+BLOCKS := ota
+asdm: $(BLOCKS:%=asdm-%)
+
+asdm-%: $(VENV)/installed
+	$(PY) -m liclayout block --schematic xschem/$*.sch --out build/asdm
 
 # OTA TESTBENCH DECKS (netlisted by xschem from xschem/tb/tb_*.sch)
 benches: $(VENV)/installed

@@ -260,7 +260,35 @@ def netlist_schematic(schematic, folder, xschem="xschem"):
     if missing:
         raise BuildError(f"xschem left {', '.join(missing)} out of the netlist of {schematic.name}; "
                          "is a symbol missing from the library path?")
+    check_pins(text, schematic)
     return text
+
+
+def check_pins(text, schematic):
+    """Refuse a schematic whose pins differ from the ports of its symbol.
+
+    xschem writes the .subckt ports from the block's symbol where there is one, and its
+    *.PININFO line from the schematic's pins, so a pin missing on either side passes silently.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    subckt = next((line.split()[2:] for line in lines if line.lower().startswith(".subckt ")), None)
+    pininfo = next((line.split()[1:] for line in lines if line.startswith("*.PININFO")), None)
+    if subckt is None or pininfo is None:
+        raise BuildError(f"xschem wrote no {'.subckt' if subckt is None else '*.PININFO'} line for {schematic.name}")
+    pins = [word.split(":")[0] for word in pininfo]
+    absent = [port for port in subckt if port not in pins]
+    if absent:
+        raise BuildError(f"{', '.join(absent)} {'is a port' if len(absent) == 1 else 'are ports'} of the symbol "
+                         f"but no pin of {schematic.name}")
+    extra = [pin for pin in pins if pin not in subckt]
+    if extra:
+        raise BuildError(f"{', '.join(extra)} {'is a pin' if len(extra) == 1 else 'are pins'} of {schematic.name} "
+                         "but no port of its symbol")
 
 
 def read_instance_names(text):
@@ -798,6 +826,12 @@ class Floorplan:
             part = Part(instance, recipe, cell, band, order, row, flip)
             if "y" in flip and any(port.layer in ("met3", "met4") for port in cell.ports):
                 raise BuildError(f"{instance.name} cannot be flipped bottom to top: its pins leave only downwards")
+            # The body of every nfet and the ring of every resistor tap the one substrate
+            tap = "B" if band == "n" else "SUB" if recipe.kind == "xhigh_po" else None
+            net = dict(zip(cell.port_names(), instance.nets)).get(tap, block.ground)
+            if net != block.ground:
+                raise BuildError(f"{instance.name} ties its pin {tap} to {net}, but that pin taps the substrate, "
+                                 f"which the ring ties to {block.ground}")
             self.parts.append(part)
         for part in self.parts:
             part.bare = Shapes.of_cell(part.cell, part.flip)

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {lic_pfet.sym} 200 -100 0 0 {name=XP1 cell=lic_pfet_01v8_w0p42_l0p15_nf1}
+C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=N1}
+C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VDDA}
+C {lic_nfet.sym} 200 100 0 0 {name=XN1 cell=lic_nfet_01v8_w0p42_l0p15_nf1}
+C {lab_pin.sym} 220 70 0 1 {name=l5 lab=N1}
+C {lab_pin.sym} 180 100 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 220 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l8 lab=VSS}
+C {lic_pfet.sym} 400 -100 0 0 {name=XP2 cell=lic_pfet_01v8_w0p84_l0p15_nf1}
+C {lab_pin.sym} 420 -130 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=N1}
+C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=VDDD}
+C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=VDDD}
+C {lic_nfet.sym} 400 100 0 0 {name=XN2 cell=lic_nfet_01v8_w0p42_l0p15_nf1}
+C {lab_pin.sym} 420 70 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 380 100 0 0 {name=l14 lab=N1}
+C {lab_pin.sym} 420 130 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 100 0 1 {name=l16 lab=VSS}
+C {ipin.sym} 0 -40 0 0 {name=p1 lab=A}
+C {iopin.sym} 0 0 0 0 {name=p2 lab=VDDA}
+C {iopin.sym} 0 20 0 0 {name=p3 lab=VDDD}
+C {iopin.sym} 0 40 0 0 {name=p4 lab=VSS}
+C {opin.sym} 700 0 0 0 {name=p5 lab=Y}
