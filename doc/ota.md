@@ -1,6 +1,6 @@
 # OTA
 
-The integrator's amplifier: a two-stage rail-to-rail class-AB OTA built only from the primitive cells. `xschem/ota.sch` is the schematic, `liclayout/sizing/ota.py` the hand analysis that sizes it, `liclayout/layout/ota.py` places and routes the layout with `klayout.db`, and `xschem/tb/` holds its three benches. `make asdm` writes `build/asdm/gds/ota.gds` and the netlist that xschem makes from the schematic, and `make benches` netlists the benches.
+The integrator's amplifier: a two-stage rail-to-rail class-AB OTA built only from the primitive cells. `xschem/ota.sch` is the schematic, `liclayout/sizing/ota.py` the hand analysis that sizes it, `liclayout/layout/ota.py` holds its placement table for the shared placer, and `xschem/tb/` holds its three benches. `make asdm` writes `build/asdm/gds/ota.gds` and the netlist that xschem makes from the schematic, and `make benches` netlists the benches.
 
 | port | direction | use |
 |---|---|---|
@@ -205,7 +205,7 @@ Also, without a pending row:
 
 ## Layout
 
-`liclayout/layout/ota.py` reads the netlist that xschem writes, draws each instance's primitive cell and places the cells in four rows: bias and tail sources, input pairs and the sink mirror, cascodes and output devices, and the capacitors and resistors. A linear program sets the x of each cell to shorten the weighted span of each net, with the high-impedance nodes weighted four times. Nets run on met1 and met2 trunks in the channels between the rows, and the MiM plates come down from met4. A p-tap guard ring on VSS closes around the block; the ring check of the primitives passes on it. The block is 103.9 × 92.8 µm.
+The shared placer (the note Placer) draws each instance's primitive cell and places the cells in four rows from the table in `liclayout/layout/ota.py`: bias and tail sources, input pairs and the sink mirror, cascodes and output devices, and the capacitors and resistors. A linear program sets the x of each cell to shorten the weighted span of each net, with the high-impedance nodes weighted four times. Every pin drops on met3 to a met4 trunk in a channel between the rows, and the MiM plates come down from met4. A p-tap guard ring on VSS closes around the block; the ring check of the primitives passes on it. The block is 103.9 × 92.8 µm.
 
 Sign-off extracts the OTA with parasitic capacitance only (`parasitics = "c"`): on the integrator loop, extraction with resistance as well gave phase margins within 1.3° and crossovers within 3 % and ran eight times slower.
 
