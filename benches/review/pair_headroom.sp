@@ -1,6 +1,6 @@
 OTA input pair headroom over its tail sink at 10 uA per side
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdda=1.62
 

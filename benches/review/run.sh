@@ -3,6 +3,17 @@ set -eu
 
 decks=$(cd "$(dirname "$0")" && pwd)
 runs=${1:-/tmp/review_runs}
+
+# KIT
+# ngspice expands $PDK_ROOT in the decks' .lib lines, so it must name the kit's root.
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+if [ ! -f "$library" ]; then
+    echo "no kit model library at $library" >&2
+    exit 1
+fi
+export PDK_ROOT
+
 mkdir -p "$runs"
 cd "$runs"
 
@@ -12,7 +23,10 @@ run() {
         -e "s|^\.temp .*|.temp $4|" \
         -e "s|^\.param vdda=.*|.param vdda=$5|" \
         "$decks/$1.sp" > "$1_$2.sp"
-    ngspice -b -o "$1_$2.log" "$1_$2.sp" > /dev/null 2>&1
+    if ! ngspice -b -o "$1_$2.log" "$1_$2.sp" > /dev/null 2>&1; then
+        echo "ngspice failed on $1 at $2, see $runs/$1_$2.log" >&2
+        exit 1
+    fi
     echo "# $1 $2: $3 $4 C $5 V"
     grep -E '^[a-z_]+ = ' "$1_$2.log"
 }

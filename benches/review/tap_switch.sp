@@ -1,6 +1,6 @@
 Schmitt trigger tap switch at the 1.01 V tap into a 20 fF reference input
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdda=1.62
 
