@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout asdm benches crossings tables symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm benches crossings tables passives loop symbols model test pytest signoff checks check-passives check-rings clean
 
 all: layout asdm benches model
 
@@ -36,6 +36,15 @@ crossings: asdm benches
 # GM/ID TABLES (committed; they need ngspice and the kit, so only this target remakes them)
 tables: $(VENV)/installed
 	$(PY) -m liclayout.sizing.gmid --out liclayout/sizing/tables
+
+# PASSIVES OF THE INTEGRATOR (committed; ngspice on the primitive cells at every passive corner)
+passives: layout
+	$(PY) -m liclayout.sizing.passives --cells build/primitives/spice --out liclayout/sizing/tables/passives.csv
+
+# LOOP TABLE (exits non-zero on a missed row)
+loop: $(VENV)/installed
+	mkdir -p build/loop
+	$(PY) -m liclayout.sizing.loop --model > build/loop/table.md; status=$$?; cat build/loop/table.md; exit $$status
 
 # XSCHEM SYMBOLS (committed, and compared with a fresh build by the tests)
 symbols: $(VENV)/installed

@@ -1,0 +1,15 @@
+[[corner]]
+name = "ss_low_passives_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_low_passives_hot"
+process = "ss"
+vdd = 1.62
+temp = 125
+res = "low"
+cap = "low"
