@@ -382,7 +382,7 @@ def simulated_mean_carrier(item):
 
 
 # REPORT
-HEADINGS = ("corner", "passives", "RC (ns)", "τz (ns)", "d (ns)", "d - τz (ns)", "fc eq. (10) (MHz)",
+HEADINGS = ("corner", "view", "RC (ns)", "τz (ns)", "d (ns)", "d - τz (ns)", "fc eq. (10) (MHz)",
             "fc (MHz)", "eq. (10) error (%)", "eq. (24) error (%)", "MiM halved fc (MHz)", "Cff step (mV)")
 
 
@@ -416,7 +416,7 @@ def summary(items):
 
 
 def model_lines(items):
-    lines = ["| corner | passives | delays | fc table (MHz) | fc model (MHz) | difference (%) | "
+    lines = ["| corner | view | delays | fc table (MHz) | fc model (MHz) | difference (%) | "
              "mean carrier table (MHz) | mean carrier model (MHz) | difference (%) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for item in items:
