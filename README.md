@@ -18,6 +18,8 @@ The behavioural reference in `liclayout/model` simulates the modulator's loop ev
     make benches   # the OTA's testbench decks from xschem/tb, into build/asdm/benches
     make crossings # the OTA's benches at the five crossings, outside CI (signoff sim, not a sign-off)
     make tables    # regenerates the committed gm/Id tables in liclayout/sizing/tables (ngspice, about 10 s)
+    make passives  # regenerates the committed R, C and Cff of the integrator in liclayout/sizing/tables/passives.csv
+    make loop      # prints the loop table per corner into build/loop/table.md, and fails on a missed row
     make symbols   # rewrites the xschem symbols of the primitives in xschem/
 
 `python -m liclayout.sizing.ota` prints the OTA's sizes and its hand predictions per corner, and `python -m liclayout.checks.bins` regenerates the table of kit model bins that ngspice refuses, which the MOS generators read.
@@ -44,7 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | contents |
 |---|---|
 | liclayout/layout | technology numbers, the primitive generators, and the OTA's placer and router |
-| liclayout/sizing | gm/Id tables with their generator, and the OTA's hand analysis |
+| liclayout/sizing | gm/Id and passive tables with their generators, the OTA's hand analysis, and the loop table with its delay file |
 | liclayout/benches.py | netlists the OTA's testbenches, and the output-current command bench |
 | liclayout/model | event-exact behavioural model, closed forms of both references, edge-time spectrum |
 | liclayout/checks | our own layout checks: guard-ring closure, passive values after extraction, and the scan of the kit's model bins |
