@@ -23,8 +23,8 @@ VTH = STRING[1] / sum(STRING)  # taps at 7/18 and 11/18
 AMPLITUDE = 0.7                # tone of the eq. (24) row
 HALVED_LAG = 1.25              # OTA lag with the MiM array halved, beta from 0.75 to 0.6
 
-# R(T) / R(27 C) with the temperature coefficient that the xhigh_po model declares
-# (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 about 25 C) and that ngspice drops from the body.
+# Factors on R at 27 C for the temperature coefficient that the xhigh_po model declares
+# (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 about 25 C, rounded) and that ngspice drops from the body.
 DECLARED = {-40.0: 1.17, 27.0: 1.0, 125.0: 0.78}
 
 CROSSING_NAMES = ("ss_low_passives_cold", "ss_low_passives_hot", "ff_high_passives_hot")
