@@ -21,7 +21,7 @@ layout: $(VENV)/installed
 	$(PY) -m liclayout build --out build/primitives
 
 # BLOCKS FROM THE PRIMITIVES (netlisted by xschem from xschem/NAME.sch, described in liclayout/layout/NAME.py)
-BLOCKS := ota
+BLOCKS := ota schmitt
 asdm: $(BLOCKS:%=asdm-%)
 
 asdm-%: $(VENV)/installed
