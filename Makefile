@@ -7,9 +7,9 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout asdm benches crossings tables symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm blocks benches crossings tables symbols model test pytest signoff checks check-passives check-rings clean
 
-all: layout asdm benches model
+all: layout asdm blocks benches model
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,10 @@ layout: $(VENV)/installed
 asdm: $(VENV)/installed
 	$(PY) -m liclayout ota --out build/asdm
 
+# DAC AND OUTPUT BUFFER (netlisted by xschem from xschem/dac.sch and xschem/outbuf.sch, with their primitive cells)
+blocks: $(VENV)/installed
+	$(PY) -m liclayout blocks --out build/asdm
+
 # OTA TESTBENCH DECKS (netlisted by xschem from xschem/tb/tb_*.sch)
 benches: $(VENV)/installed
 	$(PY) -m liclayout benches --out build/asdm/benches
@@ -33,9 +37,10 @@ CROSSINGS := ss_fast_supply,ff_slow_supply,ss_low_passives_cold,ss_low_passives_
 crossings: asdm benches
 	signoff sim benches/ota/crossings.toml ota_int ota_cm -j 2 --corner $(CROSSINGS) --out build/crossings
 
-# GM/ID TABLES (committed; they need ngspice and the kit, so only this target remakes them)
+# GM/ID AND ON-RESISTANCE TABLES (committed; they need ngspice and the kit, so only this target remakes them)
 tables: $(VENV)/installed
 	$(PY) -m liclayout.sizing.gmid --out liclayout/sizing/tables
+	$(PY) -m liclayout.sizing.ron --out liclayout/sizing/tables
 
 # XSCHEM SYMBOLS (committed, and compared with a fresh build by the tests)
 symbols: $(VENV)/installed
@@ -52,7 +57,7 @@ test: pytest signoff checks
 pytest: $(VENV)/installed
 	$(PY) -m pytest -q
 
-signoff: layout asdm benches
+signoff: layout asdm blocks benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
