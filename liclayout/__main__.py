@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .layout import ota
+from .layout import blocks, ota
 from .layout.library import kinds, primitives
 from . import benches, symbols
 
@@ -27,6 +27,17 @@ def build_ota(schematic, out):
     return 0
 
 
+def build_blocks(names, out):
+    for name in names:
+        try:
+            spice = blocks.write(name, out)
+        except ota.BuildError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {spice}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m liclayout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,11 +50,16 @@ def main(argv=None):
     command = commands.add_parser("ota", help="netlist the OTA schematic and draw it from the primitive cells")
     command.add_argument("--out", type=Path, default=Path("build/asdm"))
     command.add_argument("--schematic", type=Path, default=Path("xschem/ota.sch"))
+    command = commands.add_parser("blocks", help="netlist block schematics with their primitive cells, for sign-off")
+    command.add_argument("names", nargs="*", default=list(blocks.BLOCKS))
+    command.add_argument("--out", type=Path, default=Path("build/asdm"))
     args = parser.parse_args(argv)
     if args.command == "build":
         build(args.out)
     elif args.command == "ota":
         return build_ota(args.schematic, args.out)
+    elif args.command == "blocks":
+        return build_blocks(args.names, args.out)
     elif args.command == "symbols":
         names = symbols.write(kinds(), args.out)
         print(f"wrote {len(names)} symbols to {args.out}")
