@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "xschem" / "tb"
-CELLS = ("ota",)           # drawn cells: signoff supplies them, so their schematics stay out of the decks
+CELLS = ("ota", "dac", "outbuf")   # drawn cells: signoff supplies them, so their schematics stay out of the decks
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

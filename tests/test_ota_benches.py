@@ -124,10 +124,11 @@ def simulate(deck, model, folder, vdd=1.8, strict=True):
 
 # NETLISTS
 def test_every_bench_places_the_ota_in_port_order(decks):
-    assert sorted(decks) == ["ota_ac", "ota_cm", "ota_int"]
+    ota_decks = {name: text for name, text in decks.items() if name.startswith("ota_")}
+    assert sorted(ota_decks) == ["ota_ac", "ota_cm", "ota_int"]
     expected = {"ota_ac": "inp inn out ibias vdda 0", "ota_cm": "inp inn out ibias vdda 0",
                 "ota_int": "inp x oa ibias vdda_ota 0"}
-    for name, text in decks.items():
+    for name, text in ota_decks.items():
         instances = [line for line in text.splitlines() if line.endswith(" ota")]
         assert instances == [f"xu {expected[name]} ota"], name
         assert not re.search(r"^\.subckt", text, re.MULTILINE | re.IGNORECASE), name
@@ -135,7 +136,7 @@ def test_every_bench_places_the_ota_in_port_order(decks):
 
 
 def test_bias_rises_with_absolute_temperature(decks):
-    for text in decks.values():
+    for text in (text for name, text in decks.items() if name.startswith("ota_")):
         assert "Bbias vdda ibias I = 2.5u*(temper+273.15)/300.15" in text
 
 
