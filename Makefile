@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout asdm blocks benches crossings tables symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm blocks benches crossings dac-decision tables symbols model test pytest signoff checks check-passives check-rings clean
 
 all: layout asdm blocks benches model
 
@@ -36,6 +36,13 @@ benches: $(VENV)/installed
 CROSSINGS := ss_fast_supply,ff_slow_supply,ss_low_passives_cold,ss_low_passives_hot,ff_high_passives_hot
 crossings: asdm benches
 	signoff sim benches/ota/crossings.toml ota_int ota_cm -j 2 --corner $(CROSSINGS) --out build/crossings
+
+# DAC AND OUTPUT BUFFER OUTSIDE CI (their benches at the crossings and the DAC's power-up, on the schematics, not a sign-off)
+DAC_CROSSINGS := $(CROSSINGS),tt_slow_supply,tt_fast_supply
+LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+dac-decision: blocks benches
+	signoff sim benches/decision/decision.toml dac outbuf --schematic -j 2 --corner $(DAC_CROSSINGS) --out build/dac-decision/crossings
+	signoff sim benches/decision/decision.toml dac_powerup --schematic -j 2 --corner $(LOCKED) --out build/dac-decision/powerup
 
 # GM/ID AND ON-RESISTANCE TABLES (committed; they need ngspice and the kit, so only this target remakes them)
 tables: $(VENV)/installed
