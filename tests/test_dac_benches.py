@@ -140,6 +140,8 @@ def test_delays_and_dead_times_pick_the_right_edge(decks, tmp_path, tb, tc):
     assert found["dead_rise_ps"] == pytest.approx(1e12 * (tb - 20e-12), abs=1)
     assert found["dead_fall_ps"] == pytest.approx(1e12 * (tc - 20e-12), abs=1)
     assert found["dead_ps"] == pytest.approx(30, abs=1)
+    assert found["edge_rise_ps"] == pytest.approx(1e12 * 400 * D_LOAD * math.log(9), rel=0.05)
+    assert found["edge_fall_ps"] == pytest.approx(1e12 * 300 * D_LOAD * math.log(9), rel=0.05)
 
 
 def test_charges_from_vdda_and_into_q(decks, tmp_path):

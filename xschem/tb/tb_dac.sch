@@ -109,11 +109,14 @@ let offset_mv = 1000*$full_scale*ron_mismatch_ohm/(2*$rfb)
 * EDGES, THREE PERIODS OF 10 ns
 * The third period holds Q falling at 21 ns and rising at 26 ns. Delays run from Q at VDDA/2 to D at
 * the middle of VREFP and VREFN, and the dead time of an edge from the gate of the opening switch to
-* the gate of the closing one, both at VDDA/2. VDDA gives only the DAC's own charge over the period,
+* the gate of the closing one, both at VDDA/2. The edge of D runs from 10 to 90 % of its swing, which
+* sets the kick at X that the OTA sees. VDDA gives only the DAC's own charge over the period,
 * and the charge that the stand-in puts into Q on its rising edge, over VDDA, is the load on Q.
 tran 1p 31n 0 2p
 let half = $supply/2
 let middle = $middle
+let low_tenth = $middle - 0.4*2*$full_scale
+let high_tenth = $middle + 0.4*2*$full_scale
 meas tran q_rise when v(q)=half rise=3
 meas tran q_fall when v(q)=half fall=3
 meas tran d_rise when v(d)=middle rise=3
@@ -122,18 +125,26 @@ meas tran gn_fall when v(xdac.gn)=half fall=3
 meas tran gp_fall when v(xdac.gp)=half fall=3
 meas tran gp_rise when v(xdac.gp)=half rise=3
 meas tran gn_rise when v(xdac.gn)=half rise=3
+meas tran d_rise_low when v(d)=low_tenth rise=3
+meas tran d_rise_high when v(d)=high_tenth rise=3
+meas tran d_fall_high when v(d)=high_tenth fall=3
+meas tran d_fall_low when v(d)=low_tenth fall=3
 meas tran vdda_charge integ i(vdd) from=20n to=30n
 meas tran q_charge integ i(vq) from=25n to=30n
 let rise_now = 1e9*(d_rise - q_rise)
 let fall_now = 1e9*(d_fall - q_fall)
 let dead_rise_now = 1e12*(gp_fall - gn_fall)
 let dead_fall_now = 1e12*(gn_rise - gp_rise)
+let edge_rise_now = 1e12*(d_rise_high - d_rise_low)
+let edge_fall_now = 1e12*(d_fall_low - d_fall_high)
 let vdda_now = -1e15*vdda_charge
 let load_now = 1e15*q_charge/$supply
 set delay_rise = $&rise_now
 set delay_fall = $&fall_now
 set dead_rise = $&dead_rise_now
 set dead_fall = $&dead_fall_now
+set edge_rise = $&edge_rise_now
+set edge_fall = $&edge_fall_now
 set vdda_fc = $&vdda_now
 set load_ff = $&load_now
 set tran_plot = $curplot
@@ -146,6 +157,8 @@ let skew_ps = 1000*abs(delay_rise_ns - delay_fall_ns)
 let dead_rise_ps = $dead_rise
 let dead_fall_ps = $dead_fall
 let dead_ps = min(dead_rise_ps, dead_fall_ps)
+let edge_rise_ps = $edge_rise
+let edge_fall_ps = $edge_fall
 let vdda_charge_fc = $vdda_fc
 let q_load_ff = $load_ff
 
@@ -242,6 +255,6 @@ let reference_charge_fc = $period
 
 print ron_p_ohm ron_n_ohm ron_mismatch_ohm rfb_kohm offset_mv
 print delay_rise_ns delay_fall_ns delay_ns skew_ps dead_rise_ps dead_fall_ps dead_ps
-print vdda_charge_fc q_load_ff shoot_rise_fc shoot_fall_fc shoot_fc reference_charge_fc
+print edge_rise_ps edge_fall_ps vdda_charge_fc q_load_ff shoot_rise_fc shoot_fall_fc shoot_fc reference_charge_fc
 .endc
 "}
