@@ -80,7 +80,7 @@ class Sizes:
 
 # DEVICE NUMBERS FROM THE TABLES
 def on_current(device, corner, w, vdd):
-    """Saturation current of a device of width w at |vgs| = |vds| = vdd, from the gm/Id table at VDD/2."""
+    """Saturation current of a device of width w at |vgs| = vdd, from the gm/Id table, whose |vds| is VDD/2."""
     return gmid.at_vgs(device, corner.name, L_MIN, vdd).id_per_w * w
 
 
