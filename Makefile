@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout asdm benches crossings tables passives loop symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm benches crossings dac-decision tables passives loop symbols model test pytest signoff checks check-passives check-rings clean
 
 all: layout asdm benches model
 
@@ -21,7 +21,7 @@ layout: $(VENV)/installed
 	$(PY) -m liclayout build --out build/primitives
 
 # BLOCKS FROM THE PRIMITIVES (netlisted by xschem from xschem/NAME.sch, described in liclayout/layout/NAME.py)
-BLOCKS := ota schmitt
+BLOCKS := ota schmitt dac outbuf
 asdm: $(BLOCKS:%=asdm-%)
 
 asdm-%: $(VENV)/installed
@@ -36,9 +36,17 @@ CROSSINGS := ss_fast_supply,ff_slow_supply,ss_low_passives_cold,ss_low_passives_
 crossings: asdm benches
 	signoff sim benches/ota/crossings.toml ota_int ota_cm -j 2 --corner $(CROSSINGS) --out build/crossings
 
-# GM/ID TABLES (committed; they need ngspice and the kit, so only this target remakes them)
+# DAC AND OUTPUT BUFFER OUTSIDE CI (their benches at the crossings and the DAC's power-up, on the schematics, not a sign-off)
+DAC_CROSSINGS := $(CROSSINGS),tt_slow_supply,tt_fast_supply
+LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+dac-decision: asdm benches
+	signoff sim benches/decision/decision.toml dac outbuf --schematic -j 2 --corner $(DAC_CROSSINGS) --out build/dac-decision/crossings
+	signoff sim benches/decision/decision.toml dac_powerup --schematic -j 2 --corner $(LOCKED) --out build/dac-decision/powerup
+
+# GM/ID AND ON-RESISTANCE TABLES (committed; they need ngspice and the kit, so only this target remakes them)
 tables: $(VENV)/installed
 	$(PY) -m liclayout.sizing.gmid --out liclayout/sizing/tables
+	$(PY) -m liclayout.sizing.ron --out liclayout/sizing/tables
 
 # PASSIVES OF THE INTEGRATOR (committed; ngspice on the primitive cells at every passive corner)
 passives: layout
