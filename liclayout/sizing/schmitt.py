@@ -47,9 +47,10 @@ class Sizes:
     pair_fingers: int = 4            # a side
     pair_l: float = 0.5
     tail_units: int = 4              # of the 2.5 uA bias unit, each comparator
-    pullup_units: int = 2            # O over N1, and the pull-down O over N3
+    pullup_units: int = 4            # O over N1, and the pull-down O over N3
     detect_units: int = 2            # detector nfet and its pfet load
     latch_w: float = 1.0
+    latch_fingers: int = 2
     buffer_n_w: float = 0.84
     buffer_p_fingers: int = 2        # of 0.84 um
 
@@ -171,12 +172,13 @@ def headroom(sizes, corner):
 
 
 def delay_parts(sizes, corner):
-    """INT crossing a tap to Q at VDDA/2: the diode nodes, O, the detector and three gates.
+    """INT crossing a tap to Q at VDDA/2, by stage.
 
-    The diode nodes N1 and N2 lag by C over the load's gm. O is a high-gain node whose ramp
-    response lags by its own RC, C over the output conductance of its pull-up and pull-down
-    units. The detector swings SB by half the supply with the current of its units, and the
-    latch and buffer add three gate delays.
+    N1 lags by C over its diode's gm, and the pull-down path adds the same for N3. O is a
+    high-gain node whose ramp response lags by its own RC, C over the output conductance of its
+    pull-up and pull-down units. The detector swings SB by half the supply with the current of
+    its units, and the latch and buffer charge their nodes with the on-current of the pfet that
+    pulls QI up, the two nfets in series that pull QBI down, and the buffer pfet.
     """
     vdd = gmid.corners()[corner].vdd
     half = sizes.tail_units * bias(corner) / 2
@@ -184,14 +186,19 @@ def delay_parts(sizes, corner):
     pfet = gmid.curve("pfet_01v8", corner, 0.15)
     nfet = gmid.curve("nfet_01v8", corner, 0.15)
     load = gmid.interpolate(pfet, "id_per_w", half / 0.42)
+    diode = gmid.interpolate(nfet, "id_per_w", half / 0.42)
     pull_up = gmid.interpolate(pfet, "id_per_w", half / 0.42)
     pull_down = gmid.interpolate(nfet, "id_per_w", half / 0.42)
-    gate = gmid.interpolate(nfet, "vgs", vdd)
+    pon = gmid.interpolate(pfet, "vgs", vdd).id_per_w
+    non = gmid.interpolate(nfet, "vgs", vdd).id_per_w
+    latch = sizes.latch_w * sizes.latch_fingers
     return {
         "diode": C_DIODE_LAYOUT / (load.gm_over_id * half),
+        "mirror": C_DIODE_LAYOUT / (diode.gm_over_id * half),
         "output": C_OUT_LAYOUT / (out * (pull_up.gds_over_id + pull_down.gds_over_id)),
         "detect": C_DETECT_LAYOUT * vdd / 2 / (sizes.detect_units * half),
-        "gates": 3 * C_LATCH_LAYOUT * vdd / 2 / (gate.id_per_w * sizes.latch_w),
+        "latch": C_LATCH_LAYOUT * vdd / 2 * (1 / (pon * latch) + 2 / (non * latch)
+                                             + 1 / (pon * 0.84 * sizes.buffer_p_fingers)),
     }
 
 
@@ -261,9 +268,9 @@ def cells(sizes=Sizes()):
         found[f"XM8{side}"] = mos("nfet", 0.42, sizes.pullup_units)
         found[f"XM9{side}"] = mos("nfet", 0.42, sizes.detect_units)
     for name in ("XLSP", "XLQP", "XLRP", "XLBP"):
-        found[name] = mos("pfet", sizes.latch_w, 1)
+        found[name] = mos("pfet", sizes.latch_w, sizes.latch_fingers)
     for name in ("XLSN", "XLQN", "XLRN", "XLBN"):
-        found[name] = mos("nfet", sizes.latch_w, 1)
+        found[name] = mos("nfet", sizes.latch_w, sizes.latch_fingers)
     for name in ("XOQN", "XOBN"):
         found[name] = mos("nfet", sizes.buffer_n_w, 1)
     for name in ("XOQP", "XOBP"):

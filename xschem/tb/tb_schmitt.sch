@@ -57,7 +57,7 @@ let cint_now = 1e15*abs(imag(i(vint)))/(2*pi*1meg)
 set cint = $&cint_now
 
 * THRESHOLDS
-dc vint 0.73 1.07 0.2m
+dc vint 0.73 1.07 0.5m
 meas dc vth_high_v when v(xs.sb)=$half fall=1
 meas dc vth_low_v when v(xs.rb)=$half rise=1
 meas dc tap_high_v find v(xs.tapu) at=1.0
@@ -70,7 +70,7 @@ let vth_norm = (vth_high_v - vth_low_v)/(vrefp_v - vrefn_v)
 print vth_high_v vth_low_v offset_high_mv offset_low_mv vth_norm
 
 * DELAYS ON RAMPS OF 2.3, 9, 13 AND 24 V/US
-tran 20p 551.849n
+tran 50p 551.849n
 meas tran int_up1 when v(int)=v(xs.tapu) rise=1
 meas tran q_up1 when v(q)=$half rise=1
 meas tran int_down1 when v(int)=v(xs.tapl) fall=1
