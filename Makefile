@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/asdm.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout asdm benches crossings dac-decision tables passives loop symbols model test pytest signoff checks check-passives check-rings clean
+.PHONY: all layout asdm benches crossings decision tables passives loop symbols model test pytest signoff checks check-passives check-rings clean
 
 all: layout asdm benches model
 
@@ -36,12 +36,12 @@ CROSSINGS := ss_fast_supply,ff_slow_supply,ss_low_passives_cold,ss_low_passives_
 crossings: asdm benches
 	signoff sim benches/ota/crossings.toml ota_int ota_cm -j 2 --corner $(CROSSINGS) --out build/crossings
 
-# DAC AND OUTPUT BUFFER OUTSIDE CI (their benches at the crossings and the DAC's power-up, on the schematics, not a sign-off)
-DAC_CROSSINGS := $(CROSSINGS),tt_slow_supply,tt_fast_supply
+# DECISION PATH OUTSIDE CI (the Schmitt trigger, DAC and buffer benches at the crossings and the DAC's power-up, extracted, not a sign-off)
+DECISION_CROSSINGS := $(CROSSINGS),tt_slow_supply,tt_fast_supply
 LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
-dac-decision: asdm benches
-	signoff sim benches/decision/decision.toml dac outbuf --schematic -j 2 --corner $(DAC_CROSSINGS) --out build/dac-decision/crossings
-	signoff sim benches/decision/decision.toml dac_powerup --schematic -j 2 --corner $(LOCKED) --out build/dac-decision/powerup
+decision: asdm benches
+	signoff sim benches/decision/decision.toml schmitt dac outbuf -j 2 --corner $(DECISION_CROSSINGS) --out build/decision/crossings
+	signoff sim benches/decision/decision.toml dac_powerup -j 2 --corner $(LOCKED) --out build/decision/powerup
 
 # GM/ID AND ON-RESISTANCE TABLES (committed; they need ngspice and the kit, so only this target remakes them)
 tables: $(VENV)/installed

@@ -9,6 +9,8 @@ from liclayout.sizing.loop import Limits, LoopError, Point
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/loop"
+# the delay figures of the architecture's table, with which the plan drew Cff as 2 units (22 fF)
+ARCHITECTURE_DELAYS = loop.read_delays(CASES / "delays_architecture.toml")
 LIMITS = Limits(10e6, 40e6, 25.0, 25.0)
 VTH = 4 / 18
 
@@ -71,7 +73,7 @@ def test_broken_delays_fail(case):
 
 
 def test_good_delays_case_reads():
-    assert loop.read_delays(CASES / "delays_good.toml")["latch"]["ff_hot"].ns == 0.1
+    assert loop.read_delays(CASES / "delays_good.toml")["dac"]["ff_hot"].ns == 0.1
 
 
 # CORNERS
@@ -117,7 +119,7 @@ def test_broken_limits_fail(case):
 # ONE POINT BY HAND
 def test_typical_point_by_hand():
     table = passives.read_table()[("typical", 27.0)]
-    item = loop.point("tt", "sign-off", "T/300 K bias")
+    item = loop.point("tt", "sign-off", "T/300 K bias", delays=ARCHITECTURE_DELAYS, cff_units=2)
     delay = (1.40 + 1.05 + 0.20) * 1e-9
     rc, tau_z = table.r * table.c, table.r * table.cff
     assert item.delay == pytest.approx(delay, rel=1e-12)
@@ -132,13 +134,13 @@ def test_typical_point_by_hand():
 
 def test_crossing_point_by_hand():
     table = passives.read_table()
-    item = loop.point("ss_low_passives_hot", "declared tc", "T/R bias")
+    item = loop.point("ss_low_passives_hot", "declared tc", "T/R bias", delays=ARCHITECTURE_DELAYS, cff_units=2)
     r = table[("low", 27.0)].r * 0.78
     assert item.r == pytest.approx(r, rel=1e-12)
     assert item.c == table[("low", 125.0)].c
     assert item.tau_z == pytest.approx(r * table[("low", 125.0)].cff, rel=1e-12)
     assert item.delay == pytest.approx((1.63 + 1.55 + 0.40) * 1e-9, rel=1e-12)
-    signed = loop.point("ss_low_passives_hot", "sign-off", "T/R bias")
+    signed = loop.point("ss_low_passives_hot", "sign-off", "T/R bias", delays=ARCHITECTURE_DELAYS, cff_units=2)
     assert signed.r == table[("low", 125.0)].r
 
 
@@ -162,10 +164,10 @@ def test_carrier_without_span_fails():
 def test_table_reproduces_the_architecture(name):
     # the architecture's R, C, Cff, Vth = 0.22 and the T/R lags, within the rounding of its table
     place = loop.places()[name]
-    delays = loop.read_delays()
+    delays = ARCHITECTURE_DELAYS
     r, c, cff = ARCHITECTURE_PASSIVES[loop.passive_corner(place.corner)]
     lag = delays["ota_lag_t_over_r"][place.delays].ns * 1e-9
-    rest = (delays["comparator"][place.delays].ns + delays["latch"][place.delays].ns) * 1e-9
+    rest = (delays["schmitt"][place.delays].ns + delays["dac"][place.delays].ns) * 1e-9
     signed = Point(name, "sign-off", "T/R bias", place.corner.process, place.locked, r, c, cff, lag, rest, vth=0.22)
     declared = replace(signed, view="declared tc", r=r * loop.DECLARED[place.corner.temp])
     fc10, fc, error, fc_tc, error_tc, halved, halved_tc = ARCHITECTURE_TABLE[name]
@@ -268,10 +270,22 @@ def test_worst_of_nothing_fails():
 
 # THE REAL TABLE
 REAL_MISSES = {
-    ("T/R bias", "declared tc", "fc_theory"): "27.1 % from eq. (10) at ss_low_passives_hot with the declared "
-                                              "coefficient and the T/R lags, over 25 % (listed miss loop_crossing_eq10)",
-    ("T/R bias", "declared tc", "fmean_theory"): "27.1 % from eq. (24) at ss_low_passives_hot with the declared "
-                                                 "coefficient and the T/R lags, over 25 % (listed miss loop_crossing_eq10)",
+    ("T/300 K bias", "sign-off", "fc_theory"): "26.0 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/300 K bias", "sign-off", "fmean_theory"): "26.0 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/300 K bias", "declared tc", "fc_theory"): "28.8 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/300 K bias", "declared tc", "fmean_theory"): "28.8 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/R bias", "sign-off", "fc_theory"): "27.5 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/R lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/R bias", "sign-off", "fmean_theory"): "27.5 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/R lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/R bias", "declared tc", "fc_theory"): "31.8 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
+    ("T/R bias", "declared tc", "fmean_theory"): "31.8 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
+        "over 25 % (listed miss loop_crossing_eq10)",
 }
 
 
@@ -303,14 +317,38 @@ def test_real_table_holds_every_row(real_points, delay_set, view, row):
     assert [str(miss) for miss in loop.ROWS[row](items, loop.read_limits())] == []
 
 
+# FEEDFORWARD CAPACITOR
+def test_drawn_cff_is_the_one_chosen_from_the_delays():
+    best, errors = loop.choose_cff()
+    assert best == loop.CFF_UNITS
+    assert errors[best] == min(errors.values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cff_choice_takes_the_least_greatest_error_in_either_order(order):
+    delays = loop.read_delays(CASES / "delays_good.toml")
+    choices = list(range(1, 7))[::order]
+    best, errors = loop.choose_cff(delays=delays, choices=choices)
+    assert errors[best] == min(errors.values())
+    assert best == loop.choose_cff(delays=delays, choices=choices[::-1])[0]
+
+
+def test_cff_choice_with_no_carrier_anywhere_fails():
+    delays = loop.read_delays(CASES / "delays_good.toml")
+    with pytest.raises(LoopError):
+        loop.choose_cff(delays=delays, choices=[200])
+    with pytest.raises(LoopError):
+        loop.choose_cff(delays=delays, choices=[])
+
+
 # COMMAND LINE
 def test_command_passes_on_delays_that_meet_every_row(capsys):
-    assert loop.main(["--delays", str(CASES / "delays_good.toml")]) == 0
+    assert loop.main(["--delays", str(CASES / "delays_good.toml"), "--cff", "2"]) == 0
     assert "0 misses" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_miss_unless_told_to_report(capsys):
-    slow = ["--delays", str(CASES / "delays_slow_comparator.toml")]
+    slow = ["--delays", str(CASES / "delays_slow_schmitt.toml"), "--cff", "2"]
     assert loop.main(slow) == 1
     assert "- fc_theory: tt, sign-off, T/300 K bias" in capsys.readouterr().out
     assert loop.main(slow + ["--report"]) == 0

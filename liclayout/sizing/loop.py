@@ -22,6 +22,8 @@ STRING = (7, 4, 7)             # threshold string from VREFN to VREFP, in equal 
 VTH = STRING[1] / sum(STRING)  # taps at 7/18 and 11/18
 AMPLITUDE = 0.7                # tone of the eq. (24) row
 HALVED_LAG = 1.25              # OTA lag with the MiM array halved, beta from 0.75 to 0.6
+CFF_TABLE_UNITS = 2            # the passive table's Cff is the 1 x 2 array of 2.2 um MiM units
+CFF_UNITS = 4                  # Cff as drawn, in those units; choose_cff picks it from the delays
 
 # Factors on R at 27 C for the temperature coefficient that the xhigh_po model declares
 # (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 about 25 C, rounded) and that ngspice drops from the body.
@@ -30,7 +32,7 @@ DECLARED = {-40.0: 1.17, 27.0: 1.0, 125.0: 0.78}
 CROSSING_NAMES = ("ss_low_passives_cold", "ss_low_passives_hot", "ff_high_passives_hot")
 VIEWS = ("sign-off", "declared tc")
 DELAY_SETS = {"T/300 K bias": "ota_lag", "T/R bias": "ota_lag_t_over_r"}
-PARTS = ("ota_lag", "ota_lag_t_over_r", "comparator", "latch")
+PARTS = ("ota_lag", "ota_lag_t_over_r", "schmitt", "dac")
 
 # BEHAVIOURAL MODEL CHECK
 MODEL_CORNERS = ("tt", "ss_low_passives_hot")
@@ -163,7 +165,7 @@ class Point:
     c: float                   # F
     cff: float                 # F
     lag: float                 # s, OTA
-    rest: float                # s, comparator, latch, drivers, non-overlap and switch
+    rest: float                # s, Schmitt trigger from a tap to Q, and the DAC from Q to D
     vth: float = VTH
     vfs: float = VFS
 
@@ -223,7 +225,7 @@ class Point:
         return 2 * self.vfs * self.vth
 
 
-def point(name, view, delay_set, table=None, delays=None, known=None):
+def point(name, view, delay_set, table=None, delays=None, known=None, cff_units=CFF_UNITS):
     known = known or places()
     if name not in known:
         raise LoopError(f"unknown corner {name!r}, the table holds {', '.join(known)}")
@@ -244,16 +246,42 @@ def point(name, view, delay_set, table=None, delays=None, known=None):
     except KeyError as error:
         raise LoopError(f"{name}: no passives at {level} and {error.args[0][1]:g} C") from error
     lag = delays[DELAY_SETS[delay_set]][place.delays].ns * 1e-9
-    rest = (delays["comparator"][place.delays].ns + delays["latch"][place.delays].ns) * 1e-9
-    return Point(name, view, delay_set, corner.process, place.locked, r, values.c, values.cff, lag, rest)
+    rest = (delays["schmitt"][place.delays].ns + delays["dac"][place.delays].ns) * 1e-9
+    cff = values.cff * cff_units / CFF_TABLE_UNITS
+    return Point(name, view, delay_set, corner.process, place.locked, r, values.c, cff, lag, rest)
 
 
-def points(table=None, delays=None, known=None):
+def points(table=None, delays=None, known=None, cff_units=CFF_UNITS):
     known = known or places()
     table = table or passives.read_table()
     delays = delays or read_delays()
-    return [point(name, view, delay_set, table, delays, known)
+    return [point(name, view, delay_set, table, delays, known, cff_units)
             for delay_set in DELAY_SETS for view in VIEWS for name in known]
+
+
+# FEEDFORWARD CAPACITOR
+def choose_cff(table=None, delays=None, known=None, choices=range(1, 13)):
+    """The Cff, in 2.2 um units, whose greatest eq. (10) error over every point is least.
+
+    Returns the units and the greatest error of each choice. A larger Cff advances the slow
+    transistors with low passives and over-advances the fast ones with high passives, so the
+    least greatest error balances the two crossings.
+    """
+    known = known or places()
+    table = table or passives.read_table()
+    delays = delays or read_delays()
+    errors = {}
+    for units in choices:
+        try:
+            errors[units] = max(item.eq10_error for item in points(table, delays, known, units))
+        except LoopError:
+            errors[units] = math.inf
+    if not errors:
+        raise LoopError("no Cff to choose from")
+    best = min(errors, key=lambda units: (errors[units], units))
+    if not math.isfinite(errors[best]):
+        raise LoopError("every Cff leaves a point with no carrier")
+    return best, errors
 
 
 # LIMITS
@@ -435,18 +463,23 @@ def main(argv=None):
     parser.add_argument("--passives", type=Path, default=passives.TABLE)
     parser.add_argument("--model", action="store_true", help="also run the behavioural model at "
                         f"{' and '.join(MODEL_CORNERS)}")
+    parser.add_argument("--cff", type=int, default=CFF_UNITS, help="Cff in 2.2 um MiM units")
     parser.add_argument("--report", action="store_true", help="exit 0 even when a row is missed")
     args = parser.parse_args(argv)
     try:
         limits = read_limits()
-        items = points(passives.read_table(args.passives), read_delays(args.delays))
+        table, delays = passives.read_table(args.passives), read_delays(args.delays)
+        items = points(table, delays, cff_units=args.cff)
         found = misses(items, limits)
+        best, errors = choose_cff(table, delays)
     except (TableError, LoopError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
     print(f"Vth = {VTH:.4f} (string {':'.join(map(str, STRING))}), Vfs = {VFS:g} V, eq. (24) at A = {AMPLITUDE:g}, "
-          f"MiM halved with the OTA lag times {HALVED_LAG:g}")
+          f"MiM halved with the OTA lag times {HALVED_LAG:g}, Cff {args.cff} units of 2.2 um")
+    print("greatest eq. (10) error by Cff units: " + ", ".join(f"{units}: {error:.1f} %" for units, error in errors.items())
+          + f"; least at {best} units")
     for delay_set in DELAY_SETS:
         print(f"\nOTA lag with {delay_set}\n")
         print(markdown([item for item in items if item.delays == delay_set]))

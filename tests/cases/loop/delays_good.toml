@@ -12,14 +12,14 @@ ss_hot = { ns = 1.2, source = "test case" }
 ff_cold = { ns = 0.8, source = "test case" }
 ff_hot = { ns = 0.7, source = "test case" }
 
-[comparator]
+[schmitt]
 tt = { ns = 1.0, source = "test case" }
 ss_cold = { ns = 1.5, source = "test case" }
 ss_hot = { ns = 1.5, source = "test case" }
 ff_cold = { ns = 0.7, source = "test case" }
 ff_hot = { ns = 0.7, source = "test case" }
 
-[latch]
+[dac]
 tt = { ns = 0.2, source = "test case" }
 ss_cold = { ns = 0.4, source = "test case" }
 ss_hot = { ns = 0.4, source = "test case" }
