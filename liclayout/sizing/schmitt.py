@@ -161,14 +161,17 @@ def vth(sizes):
     return (high - low) / (VREFP - VREFN)
 
 
-def headroom(sizes, corner):
-    """Tail drain at the lower tap less the tail's saturation voltage, body effect left out."""
-    width = 4 * sizes.pair_finger_w
-    point = pair_point(width, sizes.tail_units, corner)
+def tail_voltage(sizes, corner):
+    """Tail drain of the lower comparator at its trip point, body effect left out."""
     low, _ = taps(sizes)
+    return low - pair_point(4 * sizes.pair_finger_w, sizes.tail_units, corner).vgs
+
+
+def headroom(sizes, corner):
+    """Tail drain at the lower tap less the tail's saturation voltage 2/(gm/Id)."""
     tail = gmid.interpolate(gmid.curve("nfet_01v8", corner, 1.0), "id_per_w",
                             sizes.tail_units * bias(corner) / (2 * sizes.tail_units))
-    return low - point.vgs - 2 / tail.gm_over_id
+    return tail_voltage(sizes, corner) - 2 / tail.gm_over_id
 
 
 def delay_parts(sizes, corner):

@@ -32,7 +32,7 @@ C {lab_pin.sym} 80 40 0 1 {name=l17 sig_type=std_logic lab=q}
 C {lab_pin.sym} 80 80 0 1 {name=l18 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 0 -40 3 0 {name=l19 sig_type=std_logic lab=vdda_dut}
 C {lab_pin.sym} 0 160 1 0 {name=l20 sig_type=std_logic lab=0}
-C {capa.sym} 240 60 0 0 {name=Cq value=15f m=1}
+C {capa.sym} 240 60 0 0 {name=Cq value=30f m=1}
 C {lab_pin.sym} 240 30 3 0 {name=l21 sig_type=std_logic lab=q}
 C {lab_pin.sym} 240 90 1 0 {name=l22 sig_type=std_logic lab=0}
 C {capa.sym} 360 60 0 0 {name=Cqb value=15f m=1}
@@ -62,12 +62,13 @@ meas dc vth_high_v when v(xs.sb)=$half fall=1
 meas dc vth_low_v when v(xs.rb)=$half rise=1
 meas dc tap_high_v find v(xs.tapu) at=1.0
 meas dc tap_low_v find v(xs.tapl) at=0.8
+meas dc tail_low_v find v(xs.tl) at=vth_low_v
 let offset_high_mv = 1000*(vth_high_v - tap_high_v)
 let offset_low_mv = 1000*(tap_low_v - vth_low_v)
 meas dc vrefp_v find v(vrefp) at=0.9
 meas dc vrefn_v find v(vrefn) at=0.9
 let vth_norm = (vth_high_v - vth_low_v)/(vrefp_v - vrefn_v)
-print vth_high_v vth_low_v offset_high_mv offset_low_mv vth_norm
+print vth_high_v vth_low_v offset_high_mv offset_low_mv vth_norm tail_low_v
 
 * DELAYS ON RAMPS OF 2.3, 9, 13 AND 24 V/US
 tran 50p 551.849n

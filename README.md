@@ -8,7 +8,7 @@ Sign-off does not compare resistor bodies and knows nothing of guard rings, so `
 
 The OTA of the integrator is the first block of the modulator: a rail-to-rail class-AB amplifier drawn in xschem from the primitives' symbols, sized by a hand analysis written as code on gm/Id tables of the kit's models, and placed and routed from the primitive cells by the placer that every block shares. Sign-off runs its three benches on the extracted cell at every locked corner. The note OTA, in doc, gives its sizing, the predicted and extracted figures per corner, the crossings, and every miss. The note Placer, in doc, describes the shared placer and router and how a block is added to it.
 
-The feedback DAC and the output buffer come next: a PMOS switch to VREFP in its own n-well on VREFP and an NMOS switch to VREFN, driven break-before-make from VDDA, and two inverters that copy the latch output onto OUT from VDDD. Both are drawn in xschem from the primitives and sized by hand analysis as code, and sign-off rows for them are written as a snippet for the sign-off configuration. They have no layout yet. The note DAC and output buffer, in doc, gives the design, the figures per corner, the crossings and the power-up runs.
+The decision path follows it. The Schmitt trigger is two comparators on the taps of a 7:4:7 xhigh_po string and a NAND latch, the feedback DAC a PMOS switch to VREFP in its own n-well on VREFP and an NMOS switch to VREFN driven break-before-make from VDDA, and the output buffer two inverters that copy the latch output onto OUT from VDDD. All three are drawn in xschem from the primitives, sized by hand analysis as code, placed and routed by the shared placer, and benched by sign-off on their extracted cells at every locked corner. The notes Schmitt trigger and DAC and output buffer, in doc, give the designs, the figures per corner, the loop window with the simulated delays, the crossings and the power-up runs, and every miss.
 
 The behavioural reference in `liclayout/model` simulates the modulator's loop event by event, with the loop filter advanced exactly between switching instants, and computes spectra from the edge times. `python -m liclayout.model.paper` recomputes the figures of both reference papers and exits non-zero when a check fails. The note Behavioural model, in doc, gives the table and what the model leaves out.
 
@@ -17,14 +17,15 @@ The behavioural reference in `liclayout/model` simulates the modulator's loop ev
     make           # builds every layout, netlist and bench deck into build/, and the model table into build/model/paper.txt
     make test      # pytest, signoff run on every configuration, then our own layout checks
     make asdm      # every block's layout and netlist from xschem/NAME.sch, into build/asdm (make asdm-ota for one)
-    make benches   # the OTA's testbench decks from xschem/tb, into build/asdm/benches
+    make benches   # the testbench decks from xschem/tb, into build/asdm/benches
     make crossings # the OTA's benches at the five crossings, outside CI (signoff sim, not a sign-off)
-    make tables    # regenerates the committed gm/Id tables in liclayout/sizing/tables (ngspice, about 10 s)
+    make tables    # regenerates the committed gm/Id and on-resistance tables in liclayout/sizing/tables (ngspice, about 15 s)
     make passives  # regenerates the committed R, C and Cff of the integrator in liclayout/sizing/tables/passives.csv
     make loop      # prints the loop table per corner into build/loop/table.md, and fails on a missed row
+    make decision  # the Schmitt trigger, DAC and buffer benches at the crossings and the DAC's power-up, outside CI (signoff sim)
     make symbols   # rewrites the xschem symbols of the primitives in xschem/
 
-`python -m liclayout.sizing.ota` and `python -m liclayout.sizing.dac` print the sizes and hand predictions of the OTA and of the DAC and output buffer per corner, and `python -m liclayout.checks.bins` regenerates the table of kit model bins that ngspice refuses, which the MOS generators read.
+`python -m liclayout.sizing.ota`, `python -m liclayout.sizing.schmitt` and `python -m liclayout.sizing.dac` print the sizes and hand predictions of the OTA, the Schmitt trigger and the DAC with the output buffer per corner, and `python -m liclayout.checks.bins` regenerates the table of kit model bins that ngspice refuses, which the MOS generators read.
 
 Both commands set up a virtual environment in `.venv` on first use (numpy, scipy, klayout and pytest from PyPI).
 
@@ -48,12 +49,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | contents |
 |---|---|
 | liclayout/layout | technology numbers, the primitive generators, the placer and router that every block shares, and each block's placement table |
-| liclayout/sizing | gm/Id and passive tables with their generators, the OTA's hand analysis, and the loop table with its delay file |
+| liclayout/sizing | gm/Id, on-resistance and passive tables with their generators, the hand analyses of the OTA, the Schmitt trigger and the DAC with the buffer, and the loop table with its delay file |
 | liclayout/benches.py | netlists the OTA's testbenches, and the output-current command bench |
 | liclayout/model | event-exact behavioural model, closed forms of both references, edge-time spectrum |
 | liclayout/checks | our own layout checks: guard-ring closure, passive values after extraction, the scan of the kit's model bins, and the comparison of a block's build before and after a change |
-| xschem | a symbol for each kind of primitive, generated by `make symbols`; the OTA's schematic and symbol; its testbenches in xschem/tb |
+| xschem | a symbol for each kind of primitive, generated by `make symbols`; the schematics and symbols of the OTA, the Schmitt trigger, the DAC and the output buffer; their testbenches in xschem/tb |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| benches | ngspice benches of the primitives that sign-off runs, the OTA's crossings configuration, and in benches/decision the DAC's sign-off rows, its crossings and power-up runs |
+| benches | ngspice benches of the primitives that sign-off runs, the OTA's crossings configuration, and in benches/decision the decision path's crossings configuration and the DAC's power-up deck |
 | tests | pytest; tests/cases for inputs we write, tests/fixtures for files from elsewhere, tests/faults for planted faults |
 | doc | design notes and the review table |
