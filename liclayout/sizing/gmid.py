@@ -241,20 +241,17 @@ def deck(device, corner, models):
 
 
 # RUN AND READ
-def run(device, corner, models, work):
-    folder = Path(work) / f"{device}_{corner.name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck(device, corner, models))
-    output = folder / "sweep.dat"
-    output.unlink(missing_ok=True)
+def simulate(folder, text, timeout=None):
+    """Run one ngspice deck in folder, its log kept as run.log, and return the log."""
+    timeout = timeout or TIMEOUT
+    (folder / "deck.sp").write_text(text)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
+                                timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice ran past {TIMEOUT} s") from error
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     problems = [line for line in log.splitlines()
@@ -262,6 +259,16 @@ def run(device, corner, models, work):
     if result.returncode != 0 or problems:
         raise SimulationError(f"{folder}: ngspice failed (exit {result.returncode}): "
                               f"{'; '.join(problems[:3]) or 'see run.log'}")
+    return log
+
+
+def run(device, corner, models, work):
+    folder = Path(work) / f"{device}_{corner.name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    output = folder / "sweep.dat"
+    output.unlink(missing_ok=True)
+    log = simulate(folder, deck(device, corner, models))
     check_capacitance(log, folder)
     return read_sweep(output, len(DEVICES[device][2]), corner.vdd)
 

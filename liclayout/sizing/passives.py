@@ -1,8 +1,6 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -117,21 +115,7 @@ def run(passives, temp, models, cells, work):
     folder = Path(work) / f"{passives}_{temp:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(gmid.SPICEINIT)
-    (folder / "deck.sp").write_text(deck(passives, temp, models, cells))
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on the PATH")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice ran past {TIMEOUT} s") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if line.lower().lstrip().startswith(("error", "fatal")) or "could not find" in line.lower()]
-    if result.returncode != 0 or problems:
-        raise SimulationError(f"{folder}: ngspice failed (exit {result.returncode}): "
-                              f"{'; '.join(problems[:3]) or 'see run.log'}")
+    log = gmid.simulate(folder, deck(passives, temp, models, cells), TIMEOUT)
     return parse(log, folder)
 
 

@@ -1,7 +1,5 @@
 import argparse
 import functools
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -79,23 +77,9 @@ def run(device, corner, models, work):
     folder = Path(work) / f"ron_{device}_{corner.name}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(gmid.SPICEINIT)
-    (folder / "deck.sp").write_text(deck(device, corner, models))
     output = folder / "sweep.dat"
     output.unlink(missing_ok=True)
-    if shutil.which("ngspice") is None:
-        raise gmid.SimulationError("ngspice is not on the PATH")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise gmid.SimulationError(f"{folder}: ngspice ran past {TIMEOUT} s") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if line.lower().lstrip().startswith(("error", "fatal")) or "could not find" in line.lower()]
-    if result.returncode != 0 or problems:
-        raise gmid.SimulationError(f"{folder}: ngspice failed (exit {result.returncode}): "
-                                   f"{'; '.join(problems[:3]) or 'see run.log'}")
+    gmid.simulate(folder, deck(device, corner, models), TIMEOUT)
     return read_sweep(output, DEVICES[device][2], DEVICES[device][1])
 
 
