@@ -3,7 +3,7 @@ Design review
 
 The plan of the modulator went through two reviews before any of its circuit blocks was designed, each by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review's findings were folded into the plan. The second review's cases came in after the primitive library was started, and the two that concern single devices were simulated with the kit's models (``sh benches/review/run.sh``, ngspice 45).
 
-A row whose test belongs to a block that is not built yet names that block and says "not run yet".
+A row whose test belongs to a block that is not built yet names that block and says "not run yet". The first review's rows 3 and 7 and the second review's row 1 now name the Schmitt trigger's and the DAC's runs.
 
 First review
 ------------
@@ -31,7 +31,7 @@ First review
      - The hysteresis of a cross-coupled comparator follows Id/gm of its input pair, which spreads from 0.7 to 1.75 times tt under a constant-gm bias. At ff_hot Vh reaches 128 to 175 mV, and the halved MiM array then passes the fc row.
      - high
      - The Schmitt trigger's reference switches between two taps of a string across VREFP and VREFN, so Vth is a resistor ratio at every corner. Second-review case 1 below changes how a tap reaches the comparator.
-     - Carrier bench printing vth per corner, and the halved MiM fault at both ff corners. Not run yet (Schmitt trigger, modulator).
+     - The schmitt bench in sign-off: Vth 0.218 to 0.223 at every corner on the extracted cell. The carrier bench and the halved MiM fault are not run yet (modulator).
    * - 4
      - A constant-gm bias grows as 1/(µR²), 2 to 3.5 times tt at ff_hot. With the xhigh_po coefficient that ngspice drops, the total current would reach 320 to 410 µA on silicon while sign-off showed 240 µA.
      - high
@@ -51,7 +51,7 @@ First review
      - With VREFP at 1.4 V, the DAC's PMOS switch forward-biases into an n-well on VDDA while VDDA is down or rising. That back-powers VDDA, risks latch-up, and OUT toggles at random with VDDD up.
      - medium
      - The VREFP switch gets its own n-well tied to VREFP.
-     - Power-up runs in both supply orders, outside CI. Not run yet (modulator).
+     - The DAC's power-up in both supply orders on the extracted DAC (make decision, outside CI): D stays within 23 mV of VREFP, and the n-well of the VREFP switch never leaves the substrate's side. With the references stepping up first, the drivers' p+ drains sit up to 0.45 V above an unpowered VDDA for a few nanoseconds, at most 20 fC (the note DAC and output buffer). The modulator's power-up is not run yet.
    * - 8
      - The 65 µm² input pair that the offset row needs loads X with about 0.17 pF, more than the 0.15 pF that Cx was given.
      - low
@@ -86,7 +86,7 @@ All four cases hold for the plan. Each case whose block is not built yet is carr
      - At ss, -40 °C and 1.62 V, a tap switch must pass the upper threshold of 1.01 V. An NMOS switch (w = 1 µm, l = 0.15 µm) sees Vgs = 0.61 V against a threshold of 0.985 V and shows 666 MΩ. A PMOS with its well on VDDA shows 139 kΩ with a threshold of 1.04 V, and a transmission gate is no better than the PMOS. Into a 20 fF reference input the gate takes 21.6 ns to settle within 1 mV, against 1.95 ns at tt. That is a large part of a carrier half-period, about 36 ns at 14 MHz.
      - high
      - Each tap drives its own reference transistor in the comparator, and the DAC state selects one of them with a switch in its drain or tail path. No switch then passes a mid-supply voltage.
-     - ``benches/review/tap_switch.sp`` at ss_cold, tt and ss_hot. The Schmitt trigger's delay bench at ss_cold. Not run yet (Schmitt trigger).
+     - ``benches/review/tap_switch.sp`` at ss_cold, tt and ss_hot. As drawn, the Schmitt trigger has two comparators and no switch at all, each tap wired to its own comparator's gate (``tests/test_decision_blocks.py``). The schmitt bench at ss_cold finds the lower threshold 0.3 mV from its tap.
    * - 2
      - The OTA's input pairs leave a common-mode range with neither pair working. For 10 µA a side in w = 8 µm, l = 0.5 µm devices with 0.1 V for the tail, the NMOS pair needs at least 0.840 V and the PMOS pair works only below 0.302 V at ss_cold, so nothing works from 0.30 V to 0.84 V. The gap is 0.17 V wide at tt and 0.11 V at ff_cold, and only ff_hot overlaps. The modulator holds its inputs at 0.9 V, so no planned bench sees the gap, yet requirement 3 asks for a rail-to-rail OTA.
      - medium
@@ -126,7 +126,7 @@ The rows below are the cases of the later reviews in the design-review record th
      - Rz in series with C puts a pole into the feedback factor just above the crossover, and an OTA with 55° falls to 25 to 33°.
      - high
      - Cff = 22 fF from D to X in place of Rz.
-     - ota_int with Cff in place: phase margin 57.2 to 67.6° at 0.9 V at every corner. The loop table of the sizing code is not built yet (Schmitt trigger issue).
+     - ota_int with Cff in place: phase margin 57.2 to 67.6° at 0.9 V at every corner. The loop table of the sizing code now picks Cff = 44 fF from the simulated delays (see the decision path below), and the integrator bench with that Cff is not run yet (core).
    * - OTA probe
      - With constant bias currents the weak-inversion pair loses the ff_hot GBW (274 against 300 MHz), and the probe's gain margin was 6 to 9 dB.
      - medium
@@ -141,7 +141,7 @@ The rows below are the cases of the later reviews in the design-review record th
      - The simulated OTA lag is 1.24 to 1.67 ns against 1.2, 1.45 and 0.9 ns in the delay table, so τz = R·Cff set from the table leaves more residual delay than planned.
      - high
      - Not fixed in the OTA: τz must be set from the simulated lags when the loop table and the Schmitt trigger are built.
-     - liclayout:review:ota_lag_budget. ota_int lag_ns at every corner.
+     - The loop table takes ota_int lag_ns at every corner and picks Cff from it (``tests/test_sizing_loop.py``). liclayout:review:ota_lag_budget stays open until the core draws that Cff.
    * - As built, 3
      - The unity-gain bandwidth into 2 pF is 71 to 90 MHz against the 100 MHz stretch row.
      - low
