@@ -496,8 +496,9 @@ def at_vgs(device, corner, l, vgs, directory=TABLES):
 
 
 # COMMAND LINE
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="gm/id tables of the kit's MOS models")
+def table_command(prog, description, generate, errors, argv=None):
+    """Parse --out, --work and --kit, run generate(out, work, kit), and report it, for a table generator."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--out", type=Path, required=True, help="folder for the CSV tables")
     parser.add_argument("--work", type=Path, help="folder for the ngspice runs (a temporary one if unset)")
     parser.add_argument("--kit", default=tech.KIT)
@@ -509,11 +510,16 @@ def main(argv=None):
                 written = generate(args.out, work, args.kit)
         else:
             written = generate(args.out, args.work, args.kit)
-    except (SimulationError, TableError, ValueError) as error:
-        print(f"gmid: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{prog.rsplit('.', 1)[-1]}: {error}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} tables to {args.out} in {time.monotonic() - started:.0f} s")
     return 0
+
+
+def main(argv=None):
+    return table_command(COMMAND, "gm/id tables of the kit's MOS models", generate,
+                         (SimulationError, TableError, ValueError), argv)
 
 
 if __name__ == "__main__":

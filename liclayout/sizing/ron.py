@@ -1,8 +1,5 @@
-import argparse
 import functools
 import sys
-import tempfile
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -193,23 +190,8 @@ def ron_w(device, corner, vgs, directory=TABLES):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="on-resistance tables of the DAC switches")
-    parser.add_argument("--out", type=Path, required=True, help="folder for the CSV tables")
-    parser.add_argument("--work", type=Path, help="folder for the ngspice runs (a temporary one if unset)")
-    parser.add_argument("--kit", default=tech.KIT)
-    args = parser.parse_args(argv)
-    started = time.monotonic()
-    try:
-        if args.work is None:
-            with tempfile.TemporaryDirectory() as work:
-                written = generate(args.out, work, args.kit)
-        else:
-            written = generate(args.out, args.work, args.kit)
-    except (gmid.SimulationError, gmid.TableError, TableError, ValueError) as error:
-        print(f"ron: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {len(written)} tables to {args.out} in {time.monotonic() - started:.0f} s")
-    return 0
+    return gmid.table_command(COMMAND, "on-resistance tables of the DAC switches", generate,
+                              (gmid.SimulationError, gmid.TableError, TableError, ValueError), argv)
 
 
 if __name__ == "__main__":
