@@ -179,12 +179,12 @@ C {lab_pin.sym} 2160 -370 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 2160 -400 0 1 {name=l134 lab=VSS}
 C {lic_pfet.sym} 2300 -560 0 0 {name=XOBP cell=lic_pfet_01v8_w0p84_l0p15_nf2}
 C {lab_pin.sym} 2320 -590 0 1 {name=l135 lab=QB}
-C {lab_pin.sym} 2280 -560 0 0 {name=l136 lab=QI}
+C {lab_pin.sym} 2280 -560 0 0 {name=l136 lab=Q}
 C {lab_pin.sym} 2320 -530 0 1 {name=l137 lab=VDDA}
 C {lab_pin.sym} 2320 -560 0 1 {name=l138 lab=VDDA}
 C {lic_nfet.sym} 2300 -400 0 0 {name=XOBN cell=lic_nfet_01v8_w0p84_l0p15_nf1}
 C {lab_pin.sym} 2320 -430 0 1 {name=l139 lab=QB}
-C {lab_pin.sym} 2280 -400 0 0 {name=l140 lab=QI}
+C {lab_pin.sym} 2280 -400 0 0 {name=l140 lab=Q}
 C {lab_pin.sym} 2320 -370 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 2320 -400 0 1 {name=l142 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p1 lab=INT}

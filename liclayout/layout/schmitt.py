@@ -9,12 +9,12 @@ PLACES = {
     # tail mirror, upper comparator, latch nfets and buffers, lower comparator
     "XBN": (0, 0, ""), "XPU": (0, 1, ""), "XM7U": (0, 2, ""), "XM8U": (0, 3, ""), "XM9U": (0, 4, ""),
     "XLSN": (0, 5, ""), "XLQN": (0, 6, ""), "XLRN": (0, 7, ""), "XLBN": (0, 8, ""),
-    "XOQN": (0, 9, ""), "XOBN": (0, 10, ""),
+    "XOBN": (0, 9, ""), "XOQN": (0, 10, ""),
     "XM9L": (0, 11, ""), "XM8L": (0, 12, ""), "XM7L": (0, 13, ""), "XPL": (0, 14, ""),
     # pfet loads and mirrors, latch pull-ups and buffers
     "XM3U": (1, 0, ""), "XM5U": (1, 1, ""), "XM4U": (1, 2, ""), "XM6U": (1, 3, ""), "XM10U": (1, 4, ""),
     "XLSP": (1, 5, ""), "XLQP": (1, 6, ""), "XLRP": (1, 7, ""), "XLBP": (1, 8, ""),
-    "XOQP": (1, 9, ""), "XOBP": (1, 10, ""),
+    "XOBP": (1, 9, ""), "XOQP": (1, 10, ""),
     "XM10L": (1, 11, ""), "XM6L": (1, 12, ""), "XM4L": (1, 13, ""), "XM5L": (1, 14, ""), "XM3L": (1, 15, ""),
     # threshold string and bypass arrays
     "XCU": (2, 0, ""), "XRT": (2, 1, ""), "XRM": (2, 2, ""), "XRB": (2, 3, ""), "XCL": (2, 4, ""),

@@ -100,6 +100,11 @@ meas tran q_down4 when v(q)=$half fall=4
 let delay_rise_24_ns = 1e9*(q_up4 - int_up4)
 let delay_fall_24_ns = 1e9*(q_down4 - int_down4)
 print delay_rise_24_ns delay_fall_24_ns
+* QB follows Q on both edges, so that OUT keeps D's duty cycle
+meas tran qb_down2 when v(qb)=$half fall=2
+meas tran qb_up2 when v(qb)=$half rise=2
+let q_qb_skew_ps = 1e12*((qb_down2 - q_up2) - (qb_up2 - q_down2))
+print q_qb_skew_ps
 meas tran supply_avg avg i(vmeas) from=20n to=551.849n
 let supply_ua = 1e6*supply_avg
 let iq_ua = $iq
