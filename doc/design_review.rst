@@ -152,3 +152,55 @@ The rows below are the cases of the later reviews in the design-review record th
      - medium
      - Not fixed in the OTA: the core's DAC must be benched with its drawn edge, and the kick must stay inside the input pairs' linear range.
      - liclayout:review:dac_edge_kick. ota_int kick_mv 63 to 95 mV and settle_ns 5.2 to 8.9 ns in sign-off, 62 to 99 mV at the crossings.
+
+Reviews of the decision path
+----------------------------
+
+The first rows are the cases of the design-review record that concern the Schmitt trigger and the DAC: the second review (case 5), the review of the revision (case 1) and the comparator probe. The last four rows are the cases of a review of the Schmitt trigger, DAC and output buffer as built, by a fresh reviewer with no part in their design. The reviewer ran the four extracted blocks in a closed loop with kit passives and an ideal bias (2.5 µA·T/300 K, and that current times the planned beta multiplier's T/R factor), at the five corners and the three crossings, and calculated what it did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 33 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Second, 5
+     - The comparator's input sits at the taps, 0.79 to 1.01 V. With standard-threshold NMOS and 0.1 V for the tail it needs 0.84 V at ss_cold, so it has no headroom at the lower tap.
+     - high
+     - nfet_01v8_lvt pairs of W/L = 8 a side in moderate inversion.
+     - schmitt bench: the lower threshold is 0.7886 V at ss_cold and at the crossing with low passives, 0.3 mV from its tap. The hand analysis puts the tail 84 mV above saturation at ss_cold against 100 mV (liclayout:miss:schmitt_headroom); the reviewer's loop found the tail node at 0.146 V with its current 8.4 % short.
+   * - Revision, 1
+     - A comparator without regeneration cannot meet a 0.4 ns delay, and fc then misses eq. (10) by 21 to 29 %.
+     - high
+     - Two one-direction comparators with an SR latch, and the remaining delay compensated by Cff.
+     - schmitt bench: 2.28 to 3.74 ns rising and 2.56 to 4.06 ns falling at 9 V/µs on the extracted cell, against 1.05 to 1.55 ns in the delay budget (the asdm:spec:schmitt_delay rows). The loop table picks Cff from these delays.
+   * - Probe, 1
+     - With realistic comparator delays the crossing misses the eq. (10) row by 28 % and the halved MiM array is a thin catch.
+     - high
+     - The zero τz = R·Cff. The probe's delays left out drain junctions and wiring, which add about 10 fF to every node of the drawn comparator, so the loop needs a larger Cff.
+     - Loop table with the simulated delays: Cff = 44 fF, every locked corner within 13.4 %, the crossings 26.7 to 32.7 % (liclayout:miss:loop_crossing_eq10), the halved array at 42.2 MHz or more at the ff corners.
+   * - As built, 1
+     - The loop table assumes the full advance τz = R·Cff, but in the closed loop the 100 to 200 mV kick at X lets Rin and Rfb carry part of Cff's charge away, and the advance is about 0.8·R·Cff. With 44 fF the closed loop reads -10.6 % at tt against the table's 2.9 %, -22.7 % at a locked corner and -25.1 to -30.0 % at the slow crossings with low passives; with the plan's 22 fF, ff_cold and ff_hot miss in sign-off (-28.2 % and -25.8 %).
+     - high
+     - Not fixed here, because Cff belongs to the core: about 59 fF closes every case with the T/R bias (worst -23.9 % and +17.7 %, window about 56.5 to 64 fF), while with the T/300 K bias no Cff does. The core must take Cff from its closed-loop carrier bench, and its benches must run on the drawn bias.
+     - liclayout:review:cff_closed_loop. The carrier bench of the core, not run yet.
+   * - As built, 2
+     - At ff_hot, 1.98 V, zero input and 59 fF, the closed loop draws 272.8 µA without the bias block (276.7 µA with the declared coefficient), of which the Schmitt trigger takes 109.9 µA against its 57 µA share. With the bias at its 19 µA estimate the total is 292 to 296 µA against 300 µA.
+     - medium
+     - Not fixed here: the tail of four units was sized for speed, and three units would lengthen every delay. The comparators' bias comes from the bias generator, which can give them a current that does not rise with temperature, or the tail takes three units.
+     - liclayout:review:schmitt_current_ff_hot and asdm:spec:schmitt_current (81.5 µA idle at ff_hot). The carrier bench's supply_current row, not run yet.
+   * - As built, 3
+     - At the crossing of ss, -40 °C with low passives, 50 mV at 1 MHz on VDDD gives a tone of -50.9 dBFS at OUT against -50 dBFS, all of it from the buffer (88.6 ps of high-time swing), because the two edges of OUT depend on VDDD through different stages.
+     - medium
+     - Not fixed here: a buffer whose two edges see VDDD alike, such as a differential level shifter driven by Q and QB. The crossing is kept as a case of the core's ripple bench.
+     - liclayout:review:outbuf_vddd_edges. The core's ripple_vddd bench at the crossings, not run yet.
+   * - As built, 4
+     - OUT came from QB, which inverted QI, and the DAC from Q, which inverts QBI, so each latch edge reached OUT one NAND earlier or later than D. OUT's high time was short by 177 ps at tt and about 309 ps at ss, an offset of -3.9 to -7.5 mV at OUT alone and HD2 of about -46 to -51 dBc.
+     - low
+     - QB now inverts Q, so both edges of OUT follow Q through the same inverter.
+     - schmitt bench row schmitt_qb_skew: -19.8 to 10.7 ps at four corners and 28.1 ps at ss_hot against 25 ps (asdm:spec:schmitt_qb_skew).
+
+The reviewer also found sound, from its runs: the Cff step of 88 to 125 mV inside the 222 mV window with no decision re-firing the other comparator; the kick at X of 103 to 200 mV with regular periods; HD3 from DC inputs at -70 to -74 dBc at tt and -61 to -63 dBc at ss_cold, a margin of 6 to 8 dB there rather than the 33 dB of the plan; fc of 13.0 to 36.0 MHz everywhere and the halved MiM array caught at 42.5 to 57.5 MHz at ff; SB and RB never low together once VDDA is above about 0.55 V, and power-up in both orders at tt; the VDDA ripple at -53.5 dBFS at tt and -51.9 dBFS at ss_cold; and the blocks' area, 19,330 µm² drawn and about 32,400 µm² for the modulator. The closed core cost 61 to 70 s per simulated µs at a 50 ps step and 21 s at 200 ps with the same fc, so the core's benches should use the 200 ps step.

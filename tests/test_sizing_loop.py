@@ -270,21 +270,21 @@ def test_worst_of_nothing_fails():
 
 # THE REAL TABLE
 REAL_MISSES = {
-    ("T/300 K bias", "sign-off", "fc_theory"): "26.0 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
+    ("T/300 K bias", "sign-off", "fc_theory"): "26.7 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/300 K bias", "sign-off", "fmean_theory"): "26.0 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
+    ("T/300 K bias", "sign-off", "fmean_theory"): "26.7 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/300 K lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/300 K bias", "declared tc", "fc_theory"): "28.8 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
+    ("T/300 K bias", "declared tc", "fc_theory"): "29.9 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/300 K bias", "declared tc", "fmean_theory"): "28.8 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
+    ("T/300 K bias", "declared tc", "fmean_theory"): "29.9 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/300 K lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/R bias", "sign-off", "fc_theory"): "27.5 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/R lags, "
+    ("T/R bias", "sign-off", "fc_theory"): "28.1 % from eq. (10) at ss_low_passives_cold in the sign-off view with the T/R lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/R bias", "sign-off", "fmean_theory"): "27.5 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/R lags, "
+    ("T/R bias", "sign-off", "fmean_theory"): "28.1 % from eq. (24) at ss_low_passives_cold in the sign-off view with the T/R lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/R bias", "declared tc", "fc_theory"): "31.8 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
+    ("T/R bias", "declared tc", "fc_theory"): "32.7 % from eq. (10) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
-    ("T/R bias", "declared tc", "fmean_theory"): "31.8 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
+    ("T/R bias", "declared tc", "fmean_theory"): "32.7 % from eq. (24) at ss_low_passives_hot in the declared coefficient with the T/R lags, "
         "over 25 % (listed miss loop_crossing_eq10)",
 }
 

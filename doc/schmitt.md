@@ -19,7 +19,7 @@ The modulator's decision element is two continuous-time comparators on the taps 
 - Tails. XBN mirrors IBIAS into two tails of four units (10 µA at tt), one per comparator.
 - Comparators. Each has an nfet_01v8_lvt pair of four 1 × 0.5 µm fingers a side (XPU, XPL) with single-finger 0.42 × 0.15 µm pfet diode loads. XM5 mirrors the N1 diode four times into O. XM6 mirrors the N2 diode once into the nfet diode XM7 on N3, and XM8 mirrors N3 four times back into O. The upper comparator takes INT on the N1 side and its tap on the N2 side, and the lower one the other way round, so both make O rise at their decision.
 - Detectors. O is a high-gain node whose balance is at the voltage of the N3 diode. XM9, two units of the N3 diode's size with its gate on O, pulls SB down against XM10, two units of the N2 diode's size. At the balance both carry the same current, so SB trips where O crosses N3, and no inverter threshold enters the trip point. A first version with an inverter on O tripped 7 mV early at ss_cold and 12 mV late at ff_hot in our schematic probe, as the inverter's threshold follows VDDA. The detector holds the extracted trip within 2.2 mV of its tap at every corner.
-- Latch and buffers. SB and RB drive a NAND latch of 2 µm devices. Q is QBI through an inverter, and QB is QI through an inverter (0.84 µm nfet, 1.68 µm pfet).
+- Latch and buffers. SB and RB drive a NAND latch of 2 µm devices. Q is QBI through an inverter, and QB is Q through a second inverter (each 0.84 µm nfet, 1.68 µm pfet), so that both edges of QB, and so of OUT, follow Q and the DAC by the same inverter. Taken from QI, QB led Q by one NAND on one edge and lagged it on the other, which shortened OUT's high time against D's by 177 ps at tt in the design review's closed loop.
 
 No switch ever passes a tap voltage. Each tap reaches only its own comparator's gate, the string and its bypass array, which `tests/test_decision_blocks.py` checks on the netlist.
 
@@ -52,29 +52,31 @@ The hand headroom of the lower comparator's tail at ss_cold, 84 mV, is under the
 
 ## Figures after extraction
 
-`signoff sim signoff/asdm.toml schmitt` on the extracted cell (Magic, C only) at the five locked corners, at the tree of commit bfadd62 with Q loaded by 30 fF (the DAC's input with its wiring, as the DAC bench reads it) and QB by 15 fF. The bias is the ideal T/300 K source of the OTA's benches.
+`signoff sim signoff/asdm.toml schmitt` on the extracted cell (Magic, C only) at the five locked corners, at commit 0cfc169, with Q loaded by 30 fF (the DAC's input with its wiring, as the DAC bench reads it) and QB by 15 fF. The bias is the ideal T/300 K source of the OTA's benches.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|---|
 | upper threshold (V) | 1.0107 | 1.0115 | 1.0114 | 1.0095 | 1.0090 | 1.001 to 1.021 |
-| lower threshold (V) | 0.7894 | 0.7886 | 0.7887 | 0.7907 | 0.7912 | 0.779 to 0.799 |
-| offset, upper / lower (mV) | -0.47 / -0.49 | 0.33 / 0.32 | 0.27 / 0.23 | -1.57 / -1.61 | -2.15 / -2.20 | ±5 |
-| Vth | 0.2213 | 0.2229 | 0.2227 | 0.2188 | 0.2179 | 0.2111 to 0.2333 |
-| delay rising, 2.3 V/µs (ns) | 3.62 | 5.12 | 4.02 | 3.00 | 2.03 | ≤ 3.1 |
-| delay falling, 2.3 V/µs (ns) | 4.66 | 6.14 | 4.94 | 4.19 | 3.02 | ≤ 3.1 |
-| delay rising, 9 V/µs (ns) | 2.79 | 3.57 | 3.07 | 2.46 | 2.06 | ≤ 1.55 |
-| delay falling, 9 V/µs (ns) | 3.29 | 4.03 | 3.53 | 3.06 | 2.61 | ≤ 1.55 |
-| delay rising, 13 V/µs (ns) | 2.59 | 3.28 | 2.86 | 2.29 | 1.98 | ≤ 1.55 |
-| delay falling, 13 V/µs (ns) | 3.02 | 3.69 | 3.25 | 2.79 | 2.44 | ≤ 1.55 |
-| delay rising, 24 V/µs (ns) | 2.30 | 2.91 | 2.56 | 2.04 | 1.81 | ≤ 1.55 |
-| delay falling, 24 V/µs (ns) | 2.66 | 3.31 | 2.88 | 2.47 | 2.17 | ≤ 1.55 |
+| lower threshold (V) | 0.7894 | 0.7886 | 0.7887 | 0.7906 | 0.7911 | 0.779 to 0.799 |
+| offset, upper / lower (mV) | -0.47 / -0.49 | 0.33 / 0.31 | 0.27 / 0.23 | -1.57 / -1.61 | -2.15 / -2.20 | ±5 |
+| Vth | 0.2213 | 0.2229 | 0.2227 | 0.2190 | 0.2179 | 0.2111 to 0.2333 |
+| delay rising, 2.3 V/µs (ns) | 4.36 | 5.69 | 4.61 | 4.13 | 3.12 | ≤ 3.1 |
+| delay falling, 2.3 V/µs (ns) | 4.66 | 5.90 | 5.01 | 3.99 | 2.46 | ≤ 3.1 |
+| delay rising, 9 V/µs (ns) | 2.94 | 3.74 | 3.23 | 2.63 | 2.28 | ≤ 1.55 |
+| delay falling, 9 V/µs (ns) | 3.27 | 4.06 | 3.63 | 2.86 | 2.56 | ≤ 1.55 |
+| delay rising, 13 V/µs (ns) | 2.72 | 3.43 | 2.99 | 2.42 | 2.12 | ≤ 1.55 |
+| delay falling, 13 V/µs (ns) | 3.06 | 3.85 | 3.39 | 2.68 | 2.41 | ≤ 1.55 |
+| delay rising, 24 V/µs (ns) | 2.40 | 3.03 | 2.66 | 2.13 | 1.90 | ≤ 1.55 |
+| delay falling, 24 V/µs (ns) | 2.82 | 3.62 | 3.08 | 2.52 | 2.21 | ≤ 1.55 |
+| QB after Q, one edge less the other (ps) | -2.2 | -10.6 | 28.1 | -19.8 | 10.7 | ±25 |
 | idle current (µA) | 48.2 | 31.1 | 65.0 | 40.1 | 81.5 | ≤ 57 |
-| average current over the ramps (µA) | 57.0 | 37.9 | 73.0 | 49.1 | 93.5 | printed |
-| INT load (fF) | 39.1 | 39.2 | 39.7 | 38.4 | 39.1 | printed |
+| average current over the ramps (µA) | 57.9 | 38.5 | 73.8 | 50.3 | 94.8 | printed |
+| INT load (fF) | 38.6 | 38.7 | 39.2 | 37.9 | 38.6 | printed |
+| lower tail node at its trip (V) | 0.197 | 0.141 | 0.200 | 0.198 | 0.258 | printed |
 
-Delays are taken from INT crossing the tap, so a trip offset moves them. The falling decision is 0.4 to 0.6 ns slower than the rising one, because its reset passes one more NAND before Q and its detector node RB carries 16 fF against 9 fF on SB.
+Delays are taken from INT crossing the tap, so a trip offset moves them. The falling decision is 0.2 to 0.4 ns slower than the rising one at the zero-input ramps. Its detector node RB carries 22 fF against 6 fF on SB, because RB's route crosses the latch. The placement and routing move these figures by a few tenths of a nanosecond: taking QB from Q at first slowed the falling delay at tt from 3.29 to 3.84 ns through new routes of QBI and RB, and swapping the two buffers in the placement table brought it back to 3.27 ns.
 
-The hand delay reads 0.48 to 0.71 of the extracted delay, and the hand idle current 0.65 to 0.83 of it. The O lag is the weakest term: the tables' gds/Id of 5 µm devices gives three times the output conductance that the extracted node shows. `tests/test_sizing_schmitt.py` holds the tt figures within a factor of 2 and the hand thresholds within 10 mV of the bench's.
+The hand delay reads 0.55 to 0.83 of the extracted rising delay at 9 V/µs, and the hand idle current 0.65 to 1.0 of the bench's. The O lag is the weakest term: the tables' gds/Id of 5 µm devices gives three times the output conductance that the extracted node shows. `tests/test_sizing_schmitt.py` holds the tt figures within a factor of 2 and the hand thresholds within 10 mV of the bench's.
 
 ### Attempts on the delay
 
@@ -83,7 +85,7 @@ The delay budget of the plan (1.05, 1.55 and 0.75 ns at tt, ss and ff) came from
 | attempt | rising at 9 V/µs, tt | idle current at tt | outcome |
 |---|---|---|---|
 | two-unit output mirrors, two-finger mirror units of the primitive | 3.67 ns | 41.8 µA | first layout |
-| four-unit output mirrors, 2 µm latch, tail mirror moved out of the latch | 2.73 ns | 48.2 µA | drawn |
+| four-unit output mirrors, 2 µm latch, tail mirror moved out of the latch | 2.73 ns | 48.2 µA | drawn, then QB taken from Q (2.94 ns) |
 | detectors of four units | 2.73 ns | 48.2 µA | no gain, the O node carries their gates |
 | tail of eight units | 2.11 ns | 96.0 µA | twice the current for 23 % |
 | a 50 to 200 kΩ resistor from O to N3 (probe with 10 fF nodes) | 3.53 to 3.79 ns against 4.37 | | offsets grow to 12 mV at ff_hot |
@@ -120,38 +122,40 @@ The code takes the Cff, in 2.2 µm units, whose greatest eq. (10) error over eve
 
 | Cff units | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| greatest eq. (10) error (%) | 42.8 | 39.5 | 35.9 | 31.8 | 38.7 | 62.4 |
+| greatest eq. (10) error (%) | 43.5 | 40.3 | 36.7 | 32.7 | 37.9 | 61.4 |
 
-Four units (44 fF, τz = 4.4 ns at tt) are least, against the two units (22 fF) of the plan. The step of INT at a decision doubles to 84 to 94 mV, still inside the 222 mV window, and the charge that Cff throws into X doubles with it, which the integrator bench of the core must show the OTA absorbs. `tests/test_sizing_loop.py` holds the drawn Cff equal to the chosen one.
+Four units (44 fF, τz = 4.4 ns at tt) are least, against the two units (22 fF) of the plan. The review's closed loop asks for more still, as below. The step of INT at a decision doubles to 84 to 94 mV, still inside the 222 mV window, and the charge that Cff throws into X doubles with it, which the integrator bench of the core must show the OTA absorbs. `tests/test_sizing_loop.py` holds the drawn Cff equal to the chosen one.
 
 ### Table with the T/300 K lags
 
 | corner | view | RC (ns) | τz (ns) | d (ns) | d - τz (ns) | fc eq. (10) (MHz) | fc (MHz) | eq. (10) error (%) | MiM halved fc (MHz) | Cff step (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sign-off | 49.91 | 4.42 | 4.75 | 0.33 | 22.5 | 21.9 | 2.9 | 40.1 | 88.5 |
-| ss_cold | sign-off | 65.52 | 6.13 | 5.96 | -0.17 | 17.2 | 17.4 | 1.2 | 33.2 | 93.5 |
-| ss_hot | sign-off | 65.43 | 6.12 | 4.99 | -1.13 | 17.2 | 18.6 | 8.4 | 38.8 | 93.5 |
-| ff_cold | sign-off | 36.86 | 3.08 | 4.33 | 1.25 | 30.5 | 26.5 | 13.3 | 43.5 | 83.5 |
-| ff_hot | sign-off | 36.80 | 3.07 | 3.73 | 0.66 | 30.6 | 28.3 | 7.4 | 49.3 | 83.5 |
-| ss_low_passives_cold | sign-off | 36.86 | 3.08 | 5.96 | 2.88 | 30.5 | 22.6 | 26.0 | 33.8 | 83.5 |
-| ss_low_passives_hot | sign-off | 36.80 | 3.07 | 4.99 | 1.92 | 30.6 | 24.8 | 19.0 | 39.6 | 83.5 |
-| ff_high_passives_hot | sign-off | 65.43 | 6.12 | 3.73 | -2.39 | 17.2 | 20.6 | 19.7 | 48.0 | 93.5 |
-| tt | declared tc | 49.91 | 4.42 | 4.75 | 0.33 | 22.5 | 21.9 | 2.9 | 40.1 | 88.5 |
-| ss_cold | declared tc | 76.68 | 7.17 | 5.96 | -1.21 | 14.7 | 15.8 | 7.7 | 32.4 | 93.5 |
-| ss_hot | declared tc | 51.12 | 4.78 | 4.99 | 0.21 | 22.0 | 21.6 | 1.8 | 40.3 | 93.5 |
-| ff_cold | declared tc | 43.13 | 3.60 | 4.33 | 0.73 | 26.1 | 24.2 | 7.1 | 42.3 | 83.5 |
-| ff_hot | declared tc | 28.76 | 2.40 | 3.73 | 1.33 | 39.1 | 32.4 | 17.2 | 51.6 | 83.5 |
-| ss_low_passives_cold | declared tc | 43.13 | 3.60 | 5.96 | 2.36 | 26.1 | 20.9 | 19.8 | 33.0 | 83.5 |
-| ss_low_passives_hot | declared tc | 28.76 | 2.40 | 4.99 | 2.59 | 39.1 | 27.8 | 28.8 | 41.0 | 83.5 |
-| ff_high_passives_hot | declared tc | 51.12 | 4.78 | 3.73 | -1.05 | 22.0 | 24.3 | 10.2 | 50.5 | 93.5 |
+| tt | sign-off | 49.91 | 4.42 | 4.81 | 0.39 | 22.5 | 21.8 | 3.4 | 39.8 | 88.5 |
+| ss_cold | sign-off | 65.52 | 6.13 | 6.06 | -0.07 | 17.2 | 17.3 | 0.5 | 32.8 | 93.5 |
+| ss_hot | sign-off | 65.43 | 6.12 | 5.12 | -1.00 | 17.2 | 18.5 | 7.4 | 38.0 | 93.5 |
+| ff_cold | sign-off | 36.86 | 3.08 | 4.34 | 1.26 | 30.5 | 26.4 | 13.4 | 43.5 | 83.5 |
+| ff_hot | sign-off | 36.80 | 3.07 | 3.79 | 0.72 | 30.6 | 28.1 | 8.1 | 48.7 | 83.5 |
+| ss_low_passives_cold | sign-off | 36.86 | 3.08 | 6.06 | 2.98 | 30.5 | 22.4 | 26.7 | 33.4 | 83.5 |
+| ss_low_passives_hot | sign-off | 36.80 | 3.07 | 5.12 | 2.05 | 30.6 | 24.4 | 20.0 | 38.8 | 83.5 |
+| ff_high_passives_hot | sign-off | 65.43 | 6.12 | 3.79 | -2.33 | 17.2 | 20.5 | 19.1 | 47.5 | 93.5 |
+| tt | declared tc | 49.91 | 4.42 | 4.81 | 0.39 | 22.5 | 21.8 | 3.4 | 39.8 | 88.5 |
+| ss_cold | declared tc | 76.68 | 7.17 | 6.06 | -1.11 | 14.7 | 15.7 | 7.0 | 31.9 | 93.5 |
+| ss_hot | declared tc | 51.12 | 4.78 | 5.12 | 0.34 | 22.0 | 21.4 | 2.9 | 39.5 | 93.5 |
+| ff_cold | declared tc | 43.13 | 3.60 | 4.34 | 0.74 | 26.1 | 24.2 | 7.2 | 42.2 | 83.5 |
+| ff_hot | declared tc | 28.76 | 2.40 | 3.79 | 1.39 | 39.1 | 32.1 | 17.9 | 50.9 | 83.5 |
+| ss_low_passives_cold | declared tc | 43.13 | 3.60 | 6.06 | 2.46 | 26.1 | 20.8 | 20.4 | 32.6 | 83.5 |
+| ss_low_passives_hot | declared tc | 28.76 | 2.40 | 5.12 | 2.72 | 39.1 | 27.4 | 29.9 | 40.2 | 83.5 |
+| ff_high_passives_hot | declared tc | 51.12 | 4.78 | 3.79 | -0.99 | 22.0 | 24.1 | 9.6 | 49.9 | 93.5 |
 
-In this estimate the eq. (24) error equals the eq. (10) error. The table with the T/R lags is printed by the command. Every locked corner holds every row in both views and both lag sets: the eq. (10) error is 13.3 % at most, fc runs from 15.6 to 33.0 MHz, and with the MiM array halved fc reaches 42.3 MHz or more at both ff corners, so the planted fault is caught. The slow-transistor crossings with low passives miss the eq. (10) and eq. (24) rows: 26.0 % (sign-off view) and 28.8 % (declared coefficient) with the T/300 K lags, and 27.5 % and 31.8 % with the T/R lags. They stand as the listed miss liclayout:miss:loop_crossing_eq10. The comparator at ss is the lever, as the plan says, and it is 3.8 ns against the 1.5 ns that would close it.
+In this estimate the eq. (24) error equals the eq. (10) error. The table with the T/R lags is printed by the command. Every locked corner holds every row in both views and both lag sets: the eq. (10) error is 13.4 % at most, and with the MiM array halved fc reaches 42.2 MHz or more at both ff corners, so the planted fault is caught. The slow-transistor crossings with low passives miss the eq. (10) and eq. (24) rows: 26.7 % (sign-off view) and 29.9 % (declared coefficient) with the T/300 K lags, and 28.1 % and 32.7 % with the T/R lags. They stand as the listed miss liclayout:miss:loop_crossing_eq10. The comparator at ss is the lever, as the plan says, and it is 3.9 ns against the 1.5 ns that would close it.
+
+The fresh review of the decision path ran the four extracted blocks in a closed loop and found that Cff advances the decisions by only about 0.8·R·Cff, because the kick at X lets Rin and Rfb carry part of its charge. In that loop 44 fF reads -10.6 % at tt where the table reads 3 %, and about 59 fF (56.5 to 64 fF) closes every case with the T/R bias, none with the T/300 K bias. The first-order table therefore picks Cff low. The core must take Cff from its own closed-loop carrier bench on the drawn bias (liclayout:review:cff_closed_loop).
 
 The rows are held just inside and just outside each limit by the tests, and the table is compared with the event-exact behavioural model run with the same delay and zero at tt and at the ss, 125 °C crossing (fc within 0.5 %, the mean carrier within 1 %). The model leaves out the finite OTA gain, a delay that follows the ramp slope, the DAC kick at X and the comparators' offsets.
 
 ## Crossings and power-up, outside CI
 
-`make decision` runs the Schmitt trigger, DAC and buffer benches on the extracted layouts at seven crossings, and the DAC's power-up at the five locked corners (`benches/decision/decision.toml`, `signoff sim`, not a sign-off). Figures below are from that run at the tree of commit bfadd62 with the bench of this note.
+`make decision` runs the Schmitt trigger, DAC and buffer benches on the extracted layouts at seven crossings, and the DAC's power-up at the five locked corners (`benches/decision/decision.toml`, `signoff sim`, not a sign-off). Figures below are from that run at the tree of commit bfadd62, before QB was taken from Q, which moves the delays by up to a few tenths of a nanosecond as at the locked corners.
 
 | crossing | Vth | lower threshold (V) | offsets (mV) | delay at 9 V/µs, rising / falling (ns) |
 |---|---|---|---|---|
@@ -167,8 +171,9 @@ At the crossing of slow transistors with low passives at -40 °C and 1.62 V the 
 
 ## What was run
 
-- The extracted figures: `signoff sim signoff/asdm.toml schmitt` at the five locked corners, tree of commit bfadd62 with the 30 fF load on Q.
-- The loop table: `python -m liclayout.sizing.loop --report` at the same tree.
+- The extracted figures: `signoff sim signoff/asdm.toml schmitt` at the five locked corners at commit 0cfc169.
+- The loop table: `python -m liclayout.sizing.loop --report` with the delays of that run.
 - The crossings: `signoff sim benches/decision/decision.toml schmitt dac outbuf` at the seven crossings, same tree.
 - The attempts: `signoff sim` at tt on the tree of each attempt, and our own probe decks with lumped node capacitance, which are not committed.
+- The closed-loop figures of the fresh review: its own decks, in its run folder, not committed.
 - Not run: the Schmitt trigger on the drawn bias, which does not exist yet, and a Monte Carlo of the trip offsets.
