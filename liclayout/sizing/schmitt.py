@@ -1,8 +1,11 @@
 import argparse
 from dataclasses import dataclass
 
-from ..layout.mim import GAP, MARGIN, unit_capacitance
-from ..layout.xhigh_po import segment_ohms
+from ..layout.mim import GAP, MARGIN, MimParams, unit_capacitance
+from ..layout.mirror import MirrorParams
+from ..layout.mos import MosParams
+from ..layout.pair import PairParams
+from ..layout.xhigh_po import XhighParams, segment_ohms
 from . import gmid
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -245,24 +248,21 @@ def report(sizes=Sizes(), targets=Targets()):
 
 def cells(sizes=Sizes()):
     """Primitive cell of each instance, as the schematic must name it."""
-    def size(value):
-        return f"{value:g}".replace(".", "p") if "." in f"{value:g}" else f"{value:g}p0"
-
-    def mos(kind, w, fingers):
-        return f"lic_{kind}_01v8_w{size(w)}_l0p15_nf{fingers}"
+    def mos(polarity, w, fingers):
+        return MosParams(polarity, w, 0.15, fingers).name
 
     low, middle, high = sizes.string_units
-    segment = f"w{size(sizes.segment_w)}_l{size(sizes.segment_l)}"
     found = {
-        "XRB": f"lic_res_xhigh_po_{segment}_s{low}_d1",
-        "XRM": f"lic_res_xhigh_po_{segment}_s{middle}_d1",
-        "XRT": f"lic_res_xhigh_po_{segment}_s{high}_d1",
-        "XBN": f"lic_nmirror_01v8_w1p0_l1p0_r1_o{sizes.tail_units}_{sizes.tail_units}_dm1",
+        "XRB": XhighParams(sizes.segment_w, sizes.segment_l, low, 1).name,
+        "XRM": XhighParams(sizes.segment_w, sizes.segment_l, middle, 1).name,
+        "XRT": XhighParams(sizes.segment_w, sizes.segment_l, high, 1).name,
+        "XBN": MirrorParams("nfet", 1.0, 1.0, 1, (sizes.tail_units, sizes.tail_units), 1).name,
     }
-    bypass = f"lic_cap_mim_m3_1_w{size(sizes.bypass_unit)}_l{size(sizes.bypass_unit)}_r{sizes.bypass_side}_c{sizes.bypass_side}"
-    found["XCU"] = found["XCL"] = bypass
+    found["XCU"] = found["XCL"] = MimParams(sizes.bypass_unit, sizes.bypass_unit, sizes.bypass_side,
+                                            sizes.bypass_side).name
     for side in ("U", "L"):
-        found[f"XP{side}"] = f"lic_npair_01v8_lvt_w{size(sizes.pair_finger_w)}_l{size(sizes.pair_l)}_nf{sizes.pair_fingers}_dm1"
+        found[f"XP{side}"] = PairParams("nfet", sizes.pair_finger_w, sizes.pair_l, sizes.pair_fingers, 1,
+                                        vt="lvt").name
         for name in ("XM3", "XM4", "XM6"):
             found[f"{name}{side}"] = mos("pfet", 0.42, 1)
         found[f"XM5{side}"] = mos("pfet", 0.42, sizes.pullup_units)
