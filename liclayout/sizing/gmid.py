@@ -373,8 +373,12 @@ def generate(out, work, kit=tech.KIT, limits=LIMITS):
             tables[table_path(device, corner.name, out)] = format_table(device, corner, rows)
             print(f"{device} {corner.name}: {len(rows)} rows in {time.monotonic() - started:.1f} s")
 
-    # Tables are written only once every run has passed, so a failure leaves the old set whole.
-    out.mkdir(parents=True, exist_ok=True)
+    return write_tables(out, tables)
+
+
+def write_tables(out, tables):
+    """Write every table of {path: text} once all are made, so a failed run leaves the old set whole."""
+    Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in tables.items():
         path.write_text(text)
     return sorted(tables)

@@ -127,12 +127,7 @@ def generate(out, work, kit=tech.KIT):
         for corner in gmid.corners().values():
             rows = run(device, corner, models, work)
             tables[table_path(device, corner.name, out)] = format_table(device, corner, rows)
-
-    # written only once every run has passed, so that a failure leaves the old set whole
-    Path(out).mkdir(parents=True, exist_ok=True)
-    for path, text in tables.items():
-        path.write_text(text)
-    return sorted(tables)
+    return gmid.write_tables(out, tables)
 
 
 @functools.lru_cache(maxsize=32)
