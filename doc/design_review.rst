@@ -156,7 +156,7 @@ The rows below are the cases of the later reviews in the design-review record th
 Reviews of the decision path
 ----------------------------
 
-The first rows are the cases of the design-review record that concern the Schmitt trigger and the DAC: the second review (case 5), the review of the revision (case 1) and the comparator probe. The last four rows are the cases of a review of the Schmitt trigger, DAC and output buffer as built, by a fresh reviewer with no part in their design. The reviewer ran the four extracted blocks in a closed loop with kit passives and an ideal bias (2.5 µA·T/300 K, and that current times the planned beta multiplier's T/R factor), at the five corners and the three crossings, and calculated what it did not run.
+The first rows are the cases of the design-review record that concern the Schmitt trigger and the DAC: the second review (case 5), the review of the revision (case 1) and the comparator probe. The four As-built rows are the cases of a review of the Schmitt trigger, DAC and output buffer as built, by a fresh reviewer with no part in their design. The reviewer ran the four extracted blocks in a closed loop with kit passives and an ideal bias (2.5 µA·T/300 K, and that current times the planned beta multiplier's T/R factor), at the five corners and the three crossings, and calculated what it did not run.
 
 .. list-table::
    :header-rows: 1
@@ -202,5 +202,10 @@ The first rows are the cases of the design-review record that concern the Schmit
      - low
      - QB now inverts Q, so both edges of OUT follow Q through the same inverter.
      - schmitt bench row schmitt_qb_skew: -19.8 to 10.7 ps at four corners and 28.1 ps at ss_hot against 25 ps (asdm:spec:schmitt_qb_skew).
+   * - Mismatch, 1
+     - Mismatch in the comparators' minimum-size loads and mirrors moves each trip point by much of the window, so in mismatch samples fc leaves 10 to 40 MHz.
+     - high
+     - Not fixed yet.
+     - asdm:spec:fc, asdm:spec:supply_current.
 
 The reviewer also found sound, from its runs: the Cff step of 88 to 125 mV inside the 222 mV window with no decision re-firing the other comparator; the kick at X of 103 to 200 mV with regular periods; HD3 from DC inputs at -70 to -74 dBc at tt and -61 to -63 dBc at ss_cold, a margin of 6 to 8 dB there rather than the 33 dB of the plan; fc of 13.0 to 36.0 MHz everywhere and the halved MiM array caught at 42.5 to 57.5 MHz at ff; SB and RB never low together once VDDA is above about 0.55 V, and power-up in both orders at tt; the VDDA ripple at -53.5 dBFS at tt and -51.9 dBFS at ss_cold; and the blocks' area, 19,330 µm² drawn and about 32,400 µm² for the modulator. The closed core cost 61 to 70 s per simulated µs at a 50 ps step and 21 s at 200 ps with the same fc, so the core's benches should use the 200 ps step.

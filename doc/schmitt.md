@@ -1,6 +1,6 @@
 # Schmitt trigger
 
-The modulator's decision element is two continuous-time comparators on the taps of a resistor string and an SR latch, as in a 555 timer. The upper comparator sets the latch when INT rises through the upper tap, and the lower one resets it when INT falls through the lower tap. The hysteresis is exactly the tap difference, so Vth is a resistor ratio. `xschem/schmitt.sch` is the schematic, `liclayout/sizing/schmitt.py` the hand analysis, `liclayout/layout/schmitt.py` the placement table for the shared placer, and `xschem/tb/tb_schmitt.sch` the bench. The feedback DAC and the output buffer that follow it are described in the note DAC and output buffer.
+The modulator's decision element is two continuous-time comparators on the taps of a resistor string and an SR latch, as in a 555 timer. The upper comparator sets the latch when INT rises through the upper tap, and the lower one resets it when INT falls through the lower tap. Without mismatch the hysteresis is the tap difference, so Vth is a resistor ratio. Mismatch in the comparators' minimum-size loads and mirrors moves each trip point by a large fraction of the window, so Vth differs widely from chip to chip. `xschem/schmitt.sch` is the schematic, `liclayout/sizing/schmitt.py` the hand analysis, `liclayout/layout/schmitt.py` the placement table for the shared placer, and `xschem/tb/tb_schmitt.sch` the bench. The feedback DAC and the output buffer that follow it are described in the note DAC and output buffer.
 
 | port | direction | use |
 |---|---|---|
@@ -18,7 +18,7 @@ The modulator's decision element is two continuous-time comparators on the taps 
 - Threshold string. XRB, XRM and XRT are xhigh_po serpentines of 7, 4 and 7 segments of 0.69 × 9 µm (511 kΩ, 1.96 µA from the references). The taps sit at 7/18 and 11/18 of VREFP - VREFN, 0.789 and 1.011 V, so Vth = 4/18 = 0.222. Each tap is bypassed to VSS by a 5 × 5 MiM array of 4 µm units (0.86 pF).
 - Tails. XBN mirrors IBIAS into two tails of four units (10 µA at tt), one per comparator.
 - Comparators. Each has an nfet_01v8_lvt pair of four 1 × 0.5 µm fingers a side (XPU, XPL) with single-finger 0.42 × 0.15 µm pfet diode loads. XM5 mirrors the N1 diode four times into O. XM6 mirrors the N2 diode once into the nfet diode XM7 on N3, and XM8 mirrors N3 four times back into O. The upper comparator takes INT on the N1 side and its tap on the N2 side, and the lower one the other way round, so both make O rise at their decision.
-- Detectors. O is a high-gain node whose balance is at the voltage of the N3 diode. XM9, two units of the N3 diode's size with its gate on O, pulls SB down against XM10, two units of the N2 diode's size. At the balance both carry the same current, so SB trips where O crosses N3, and no inverter threshold enters the trip point. A first version with an inverter on O tripped 7 mV early at ss_cold and 12 mV late at ff_hot in our schematic probe, as the inverter's threshold follows VDDA. The detector holds the extracted trip within 2.2 mV of its tap at every corner.
+- Detectors. O is a high-gain node whose balance is at the voltage of the N3 diode. XM9, two units of the N3 diode's size with its gate on O, pulls SB down against XM10, two units of the N2 diode's size. At the balance both carry the same current, so SB trips where O crosses N3, and no inverter threshold enters the trip point. A first version with an inverter on O tripped 7 mV early at ss_cold and 12 mV late at ff_hot in our schematic probe, as the inverter's threshold follows VDDA. Without mismatch, the detector holds the extracted trip within 2.2 mV of its tap at every corner.
 - Latch and buffers. SB and RB drive a NAND latch of 2 µm devices. Q is QBI through an inverter, and QB is Q through a second inverter (each 0.84 µm nfet, 1.68 µm pfet), so that both edges of QB, and so of OUT, follow Q and the DAC by the same inverter. Taken from QI, QB led Q by one NAND on one edge and lagged it on the other, which shortened OUT's high time against D's by 177 ps at tt in the design review's closed loop.
 
 No switch ever passes a tap voltage. Each tap reaches only its own comparator's gate, the string and its bypass array, which `tests/test_decision_blocks.py` checks on the netlist.
@@ -176,4 +176,5 @@ At the crossing of slow transistors with low passives at -40 °C and 1.62 V the 
 - The crossings: `signoff sim benches/decision/decision.toml schmitt dac outbuf` at the seven crossings, same tree.
 - The attempts: `signoff sim` at tt on the tree of each attempt, and our own probe decks with lumped node capacitance, which are not committed.
 - The closed-loop figures of the fresh review: its own decks, in its run folder, not committed.
-- Not run: the Schmitt trigger on the drawn bias, which does not exist yet, and a Monte Carlo of the trip offsets.
+- Not run: the Schmitt trigger on the drawn bias, which does not exist yet.
+- Under mismatch the trip offsets fail the fc row. In mismatch samples fc falls below 10 MHz at ss_cold and rises above 40 MHz at ff_cold and ff_hot (asdm:spec:fc). Those samples were run outside the committed benches, which hold no Monte Carlo yet (liclayout:bench:offset_mc).
